@@ -1,0 +1,18 @@
+pedestal at zero differential input, fine mode
+.include cells/peptrack.spice
+.param period=25n speed=0
+
+vdd vdd 0 {vdd}
+vsp source_p 0 0.6
+vsn source_n 0 0.6
+.include benches/fixture.spice
+
+.save v(clk) v(vinp) v(vinn) v(outp) v(outn)
+.tran 0.1n {12*period}
+
+.control
+run
+set filetype=binary
+write pedestal.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,14 @@
+.include peptrack_boot.spice
+.include peptrack_switch.spice
+.include peptrack_bank.spice
+
+.subckt peptrack_core vin top phi1 phi1_n phi2 spd vdd vss
+xboot vin gate phi1 phi1_n phi2 vdd vss peptrack_boot
+xswitch vin top gate vss peptrack_switch
+xbank top spd vdd vss peptrack_bank
+
+* wire load estimates, until the core is drawn
+xwgate gate vss cparasitic c=10f
+xwtop top vss cparasitic c=10f
+xwvin vin vss cparasitic c=5f
+.ends peptrack_core

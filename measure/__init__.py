@@ -1,0 +1,1 @@
+from .raw import MeasureError, Plot, RawError, read

@@ -1,0 +1,139 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import clocked, spectrum, stress
+from .raw import MeasureError, read
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def cycles(args):
+    plot = read(Path(args.dir) / args.raw)[0]
+    return clocked.sample(plot, args.skip, args.points, args.clock, args.inputs, args.outputs)
+
+
+def run_sfdr(args):
+    dbc, spur = spectrum.sfdr(cycles(args).held, args.bin)
+    figure("sfdr_dbc", dbc)
+    figure("spur_bin", spur)
+
+
+def run_starts(args):
+    found = []
+    for name in args.raws:
+        plot = read(Path(args.dir) / name)[0]
+        held = clocked.sample(plot, args.skip, args.points, args.clock, args.inputs, args.outputs).held
+        found.append(spectrum.sfdr(held, args.bin)[0])
+        figure(f"sfdr_{Path(name).stem}_dbc", found[-1])
+    figure("sfdr_spread_db", max(found) - min(found))
+
+
+def run_held(args):
+    held = cycles(args)
+    figure("held_error_mv", 1e3 * clocked.held_error(held))
+    figure("pedestal_mv", 1e3 * clocked.pedestal(held))
+
+
+def run_dc(args):
+    gain, offset = clocked.line_fit(cycles(args))
+    figure("gain", gain)
+    figure("offset_mv", 1e3 * offset)
+
+
+def run_vgs(args):
+    plot = read(Path(args.dir) / args.raw)[0]
+    sides = [clocked.gate_source(plot, args.skip, args.points, gate, source, args.clock)
+             for gate, source in zip(args.gates, args.inputs)]
+    every = np.concatenate([vgs for _, vgs in sides])
+    figure("vgs_spread_mv", 1e3 * (every.max() - every.min()))
+    sources, vgs = sides[0]
+    for level in args.levels:
+        nearest = np.argmin(np.abs(sources - level))
+        if abs(sources[nearest] - level) > 0.01:
+            raise MeasureError(f"no track phase of {args.inputs[0]} lies within 10 mV of {level} V")
+        figure(f"vgs_{round(level * 100):03d}_v", vgs[nearest])
+
+
+def run_psr(args):
+    held = cycles(args).held
+    if args.tone_bin is None:
+        figure("psr_db", spectrum.psr_db(held, args.fs, args.ripple, args.ripple_freq))
+    else:
+        figure("psr_tone_db", spectrum.psr_tone_db(held, args.tone_bin, args.fs, args.ripple, args.ripple_freq))
+
+
+def run_stress(args):
+    found, unexpanded = stress.devices(Path(args.dir) / args.netlist)
+    ranking = stress.scan(found, [Path(args.dir) / name for name in args.raws])
+
+    def describe(worst):
+        return f"{worst.device} {worst.pair} {worst.value:.4f} V at {worst.time * 1e9:.3f} ns in {worst.file}"
+
+    figure("stress_max_v", ranking[0].value)
+    print(f"worst device: {describe(ranking[0])}")
+    print(f"most stressed of {len(found)} devices:")
+    for worst in ranking[:10]:
+        print(f"  {describe(worst)}")
+    if unexpanded:
+        print(f"kit subcircuits not expanded: {' '.join(sorted(unexpanded))}")
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="folder for relative file names (default: $SIGNOFF_DIR, else .)")
+    timing = argparse.ArgumentParser(add_help=False, parents=[common])
+    timing.add_argument("--skip", type=int, default=0, help="falling clock edges left out first")
+    timing.add_argument("--points", type=int, required=True, help="held samples taken")
+    timing.add_argument("--clock", default="clk")
+    timing.add_argument("--inputs", nargs=2, default=("vinp", "vinn"), metavar=("P", "N"))
+    timing.add_argument("--outputs", nargs=2, default=("outp", "outn"), metavar=("P", "N"))
+    sampled = argparse.ArgumentParser(add_help=False, parents=[timing])
+    sampled.add_argument("raw", help="transient raw file of the whole track-and-hold")
+
+    main = argparse.ArgumentParser(prog="python3 -m measure", description="Figures of the track-and-hold from ngspice raw files.")
+    commands = main.add_subparsers(dest="command", required=True)
+    sfdr = commands.add_parser("sfdr", parents=[sampled], help="SFDR of the held samples")
+    sfdr.add_argument("--bin", type=int, help="fundamental bin (default: the largest)")
+    sfdr.set_defaults(run=run_sfdr)
+    starts = commands.add_parser("starts", parents=[timing], help="SFDR of several records and their spread")
+    starts.add_argument("raws", nargs="+", metavar="RAW", help="records of one circuit from different start states")
+    starts.add_argument("--bin", type=int, help="fundamental bin (default: the largest)")
+    starts.set_defaults(run=run_starts)
+    commands.add_parser("held", parents=[sampled], help="held error and pedestal").set_defaults(run=run_held)
+    commands.add_parser("dc", parents=[sampled], help="gain and offset over DC steps").set_defaults(run=run_dc)
+    vgs = commands.add_parser("vgs", parents=[sampled], help="switch gate-source voltage late in track")
+    vgs.add_argument("--gates", nargs=2, required=True, metavar=("P", "N"), help="gate nodes of the two switches")
+    vgs.add_argument("--levels", nargs="+", type=float, default=[0.35, 0.6, 0.85], help="inputs at which VGS is printed")
+    vgs.set_defaults(run=run_vgs)
+    psr = commands.add_parser("psr", parents=[sampled], help="supply ripple rejection")
+    psr.add_argument("--fs", type=float, required=True, help="sample rate in S/s")
+    psr.add_argument("--ripple", type=float, default=0.02, help="ripple amplitude in V")
+    psr.add_argument("--ripple-freq", type=float, default=10e6, help="ripple frequency in Hz")
+    psr.add_argument("--tone-bin", type=int, help="bin of a full-scale input tone")
+    psr.set_defaults(run=run_psr)
+    scan = commands.add_parser("stress", parents=[common], help="largest |VGS|, |VGD| or |VDS| of any MOS device")
+    scan.add_argument("netlist")
+    scan.add_argument("raws", nargs="+")
+    scan.set_defaults(run=run_stress)
+    return main
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"measure {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .raw import MeasureError
+
+HOLD = 0.45
+TRACK = 0.05
+
+
+@dataclass
+class Cycles:
+    times: np.ndarray
+    period: float
+    inputs: np.ndarray
+    held: np.ndarray
+
+
+def falling_edges(time, clock):
+    threshold = (clock.min() + clock.max()) / 2
+    high = clock > threshold
+    k = np.flatnonzero(high[:-1] & ~high[1:])
+    return time[k] + (threshold - clock[k]) * (time[k + 1] - time[k]) / (clock[k + 1] - clock[k])
+
+
+def edges(plot, skip, points, clock="clk"):
+    if plot.names[0] != "time":
+        raise MeasureError(f"plot '{plot.name}' is not a transient")
+    if skip < 0 or points < 1:
+        raise MeasureError(f"cannot skip {skip} edges and take {points} samples")
+    found = falling_edges(plot.scale, plot[clock])
+    if len(found) < 2:
+        raise MeasureError(f"{clock} has {len(found)} falling edges, the period needs two")
+    period = float(np.median(np.diff(found)))
+
+    times = found[skip:skip + points]
+    if len(times) < points:
+        raise MeasureError(f"{points} samples after {skip} skipped need {skip + points} falling edges "
+                           f"of {clock}, the record has {len(found)}")
+    return times, period
+
+
+def sample(plot, skip, points, clock="clk", inputs=("vinp", "vinn"), outputs=("outp", "outn")):
+    time = plot.scale
+    times, period = edges(plot, skip, points, clock)
+    if times[-1] + HOLD * period > time[-1]:
+        raise MeasureError("the record ends before the last held value")
+
+    def difference(pair, at):
+        return np.interp(at, time, plot[pair[0]] - plot[pair[1]])
+
+    return Cycles(times, period, difference(inputs, times), difference(outputs, times + HOLD * period))
+
+
+def gate_source(plot, skip, points, gate, source, clock="clk"):
+    """Source voltage and gate-source voltage of a switch late in each track phase."""
+    times, period = edges(plot, skip, points, clock)
+    late = times - TRACK * period
+    if late[0] < plot.scale[0]:
+        raise MeasureError("the record starts after the first track phase")
+    sources = np.interp(late, plot.scale, plot[source])
+    return sources, np.interp(late, plot.scale, plot[gate]) - sources
+
+
+def held_error(cycles):
+    return float(np.max(np.abs(cycles.held - cycles.inputs)))
+
+
+def pedestal(cycles):
+    return float(np.mean(cycles.held - cycles.inputs))
+
+
+def line_fit(cycles):
+    if np.ptp(cycles.inputs) == 0:
+        raise MeasureError("a gain fit needs at least two input levels")
+    gain, offset = np.polyfit(cycles.inputs, cycles.held, 1)
+    return float(gain), float(offset)

@@ -1,0 +1,154 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .raw import MeasureError, read
+
+PAIRS = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s")}
+GROUND = {"0", "gnd"}
+COMMENT = re.compile(r";.*|(^|\s)\$.*")
+DEVICE = re.compile(r"sg13_.*[np]mos$")
+
+
+@dataclass
+class Device:
+    path: str
+    model: str
+    nodes: dict
+
+
+@dataclass
+class Stress:
+    value: float
+    device: str
+    pair: str
+    time: float
+    file: str
+
+
+def statements(path, title=True):
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
+
+    # comments and continuations
+    joined = []
+    for line in lines[1 if title else 0:]:
+        line = line.strip()
+        # environment variables in include paths also start with a dollar sign
+        if not line.lower().startswith((".inc", ".lib")):
+            line = COMMENT.sub("", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise MeasureError(f"{path}: continuation line with nothing to continue")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    # includes
+    result = []
+    for line in joined:
+        words = line.split(None, 1)
+        if words[0].lower() in (".include", ".inc"):
+            name = os.path.expandvars(words[1].strip().strip("'\"")) if len(words) > 1 else ""
+            result += statements(path.parent / name, title=False)
+        else:
+            result.append(line.lower())
+    return result
+
+
+def parse(path):
+    top, subcircuits, shared, stack, control = [], {}, set(), [], False
+    for line in statements(path):
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        head = words[0]
+        if control:
+            control = head != ".endc"
+        elif head == ".control":
+            control = True
+        elif head == ".end":
+            break
+        elif head == ".subckt":
+            stack.append(words[1])
+            subcircuits[words[1]] = ([word for word in words[2:] if "=" not in word and word != "params:"], [])
+        elif head == ".ends":
+            if not stack:
+                raise MeasureError(f"{path}: .ends without .subckt")
+            stack.pop()
+        elif head == ".global":
+            shared.update(words[1:])
+        elif head[0] in "xm":
+            (subcircuits[stack[-1]][1] if stack else top).append(words)
+    return top, subcircuits, shared
+
+
+def devices(netlist):
+    top, subcircuits, shared = parse(netlist)
+    found, unexpanded = [], set()
+
+    def walk(instances, prefix, ports):
+        def net(node):
+            if node in GROUND:
+                return "0"
+            if node in ports:
+                return ports[node]
+            return node if node in shared else prefix + node
+
+        for words in instances:
+            path = prefix + words[0]
+            positional = [word for word in words[1:] if "=" not in word and word != "params:"]
+            if words[0][0] == "m":
+                nodes, model = positional[:4], positional[4] if len(positional) > 4 else ""
+            else:
+                nodes, model = positional[:-1], positional[-1] if positional else ""
+            if DEVICE.match(model):
+                if len(nodes) != 4:
+                    raise MeasureError(f"{path}: {model} needs four nodes, it has {len(nodes)}")
+                found.append(Device(path, model, dict(zip("dgsb", map(net, nodes)))))
+            elif words[0][0] == "x" and model in subcircuits:
+                names, body = subcircuits[model]
+                if len(names) != len(nodes):
+                    raise MeasureError(f"{path}: {len(nodes)} nodes for {model}, which has {len(names)} ports")
+                walk(body, path + ".", dict(zip(names, map(net, nodes))))
+            elif words[0][0] == "x":
+                unexpanded.add(model)
+
+    walk(top, "", {})
+    return found, unexpanded
+
+
+def voltage(plot, node, file):
+    if node == "0":
+        return np.zeros(len(plot.scale))
+    if node not in plot:
+        raise MeasureError(f"{file}: node {node} has no saved voltage")
+    return plot[node]
+
+
+def scan(found, files):
+    if not found:
+        raise MeasureError("the netlist holds no MOS devices")
+    worst = {}
+    for file in files:
+        plots = [plot for plot in read(file) if plot.names[0] == "time"]
+        if not plots:
+            raise MeasureError(f"{file}: no transient plot")
+        for plot in plots:
+            for device in found:
+                try:
+                    volts = {terminal: voltage(plot, device.nodes[terminal], file) for terminal in "dgs"}
+                except MeasureError as error:
+                    raise MeasureError(f"{error} ({device.path})") from None
+                for pair, (first, second) in PAIRS.items():
+                    stress = np.abs(volts[first] - volts[second])
+                    k = int(np.argmax(stress))
+                    if device.path not in worst or stress[k] > worst[device.path].value:
+                        worst[device.path] = Stress(float(stress[k]), device.path, pair, float(plot.scale[k]), str(file))
+    return sorted(worst.values(), key=lambda stress: -stress.value)

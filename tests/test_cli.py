@@ -1,0 +1,62 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+from test_stress import record
+
+ROOT = Path(__file__).parent.parent
+
+
+def measure(*args, folder=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder)) if folder else None
+    return subprocess.run([sys.executable, "-m", "measure", *map(str, args)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in result.stdout.splitlines() if " = " in line)}
+
+
+def test_held(clocked_raw, tmp_path):
+    inputs = np.array([0.5, 0.0, -0.5, 0.25])
+    clocked_raw(inputs, inputs - 1.5e-3 + [0, 0, 0, -2e-3])
+    result = figures(measure("held", "clocked.raw", "--points", 4, "--dir", tmp_path))
+    assert result == pytest.approx({"held_error_mv": 3.5, "pedestal_mv": -2.0}, abs=1e-6)
+
+
+def test_signoff_dir(clocked_raw, tmp_path):
+    clocked_raw(np.array([0.5, 0.0, -0.5, 0.5]), np.array([0.49, 0.0, -0.49, 0.49]))
+    result = figures(measure("dc", "clocked.raw", "--skip", 1, "--points", 3, folder=tmp_path))
+    assert result == pytest.approx({"gain": 0.98, "offset_mv": 0.0}, abs=1e-6)
+
+
+def test_stress(raw_writer, tmp_path):
+    raw_writer("stress.raw", record(x1_gate=(3, 1.9)))
+    result = measure("stress", CASES / "stress_top.sp", "stress.raw", "--dir", tmp_path)
+    assert figures(result) == pytest.approx({"stress_max_v": 1.4}, abs=1e-6)
+    assert "worst device: x1.xs.xm1 vgd 1.4000 V at 3.000 ns" in result.stdout
+
+
+def test_errors_exit_nonzero(tmp_path):
+    result = measure("sfdr", "missing.raw", "--points", 128, "--bin", 61, "--dir", tmp_path)
+    assert result.returncode == 1 and "missing.raw" in result.stderr and result.stdout == ""
+    assert measure("psr", "missing.raw", "--points", 128).returncode != 0
+
+
+def test_starts_spread(clocked_raw, tmp_path):
+    points = 32
+    phase = 2 * np.pi * 7 * np.arange(points) / points
+    tone = 0.5 * np.sin(phase)
+    clocked_raw(tone, tone + 0.5 * 10 ** (-60 / 20) * np.sin(3 * phase), name="low.raw")
+    clocked_raw(tone, tone + 0.5 * 10 ** (-66 / 20) * np.sin(3 * phase), name="high.raw")
+    for order in (["low.raw", "high.raw"], ["high.raw", "low.raw"]):
+        result = figures(measure("starts", *order, "--points", points, "--bin", 7, "--dir", tmp_path))
+        assert result["sfdr_spread_db"] == pytest.approx(6.0, abs=1e-6)
+        assert result["sfdr_low_dbc"] == pytest.approx(60.0, abs=1e-6)

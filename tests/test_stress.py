@@ -1,0 +1,56 @@
+import numpy as np
+import pytest
+
+from conftest import CASES
+from measure.raw import MeasureError
+from measure.stress import devices, scan
+
+NETLIST = CASES / "stress_top.sp"
+
+
+def record(**spikes):
+    time = np.linspace(0, 10e-9, 11)
+    levels = {"inp": 0.5, "outp": 0.6, "inn": 0.5, "outn": 0.6, "vdd": 1.2,
+              "x1.gate": 0.6, "x1.xs.n": 0.6, "x2.gate": 0.6, "x2.xs.n": 0.6}
+    vectors = {"time": time}
+    for node, level in levels.items():
+        vectors[node if node.startswith("x") else f"v({node})"] = np.full(len(time), level)
+    for node, (index, value) in spikes.items():
+        vectors[node.replace("_", ".")][index] = value
+    return vectors
+
+
+def test_flattening():
+    found, unexpanded = devices(NETLIST)
+    assert [device.path for device in found] == ["x1.xs.xm1", "x1.xs.xm2", "x2.xs.xm1", "x2.xs.xm2"]
+    assert found[1].model == "sg13_lv_pmos"
+    assert found[1].nodes == {"d": "outp", "g": "x1.xs.n", "s": "inp", "b": "vdd"}
+    assert found[2].nodes == {"d": "inn", "g": "x2.gate", "s": "outn", "b": "0"}
+    assert unexpanded == set()
+
+
+# x1.gate at 1.9 V gives x1.xs.xm1 a VGD of 1.4 V, x2.xs.n at -0.7 V gives x2.xs.xm2 a VGD of 1.3 V
+@pytest.mark.parametrize("spikes, device, value, time", [
+    ({"x1_gate": (3, 1.9), "x2_xs_n": (5, -0.3)}, "x1.xs.xm1", 1.4, 3e-9),
+    ({"x1_gate": (3, 1.5), "x2_xs_n": (5, -0.7)}, "x2.xs.xm2", 1.3, 5e-9),
+])
+def test_worst_device(raw_writer, spikes, device, value, time):
+    ranking = scan(devices(NETLIST)[0], [raw_writer("stress.raw", record(**spikes))])
+    worst = ranking[0]
+    assert (worst.device, worst.pair, worst.time) == (device, "vgd", pytest.approx(time, abs=1e-15))
+    assert worst.value == pytest.approx(value, abs=1e-12)
+    assert len(ranking) == 4 and ranking[1].value < value
+
+
+def test_worst_file(raw_writer):
+    files = [raw_writer("first.raw", record(x1_gate=(2, 1.5))), raw_writer("second.raw", record(x1_gate=(7, 1.7)))]
+    worst = scan(devices(NETLIST)[0], files)[0]
+    assert (worst.device, worst.time, worst.file) == ("x1.xs.xm1", pytest.approx(7e-9, abs=1e-15), str(files[1]))
+    assert worst.value == pytest.approx(1.2, abs=1e-12)
+
+
+def test_missing_node(raw_writer):
+    vectors = record()
+    del vectors["x2.xs.n"]
+    with pytest.raises(MeasureError, match="x2.xs.n .*x2.xs.xm2"):
+        scan(devices(NETLIST)[0], [raw_writer("partial.raw", vectors)])
