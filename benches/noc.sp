@@ -2,8 +2,8 @@ peptrack_noc clock generator at 160 and 40 MS/s
 
 .param period=6.25n
 
-* The supply is ramped from zero with the clock already high. A direct operating
-* point at full supply lands on a false state with hold_n near 1.0 V.
+* supply ramped with the clock high: a direct operating point at full supply
+* lands in a false state with hold_n near 1.0 V
 vdd vdd 0 pwl(0 0 0.5n {vdd})
 vsrc src 0 pulse({vdd} 0 2n 50p 50p {period/2-50p} {period})
 rclk src clk 50

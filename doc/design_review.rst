@@ -38,7 +38,8 @@ listed in ``runs.rst`` with their commands.
      - M4 of M3's size lets the node between them collapse while the gate
        node is still near 1.8 V.
      - blocking
-     - M4 is three times M3's width (6 um against 2 um).
+     - M4 is wider than M3. Three times (6 um against 2 um) still gave
+       1.50 V at ss, so M4 is 12 um, six times M3.
      - ``stress`` prints ``m4_vds_max_v`` and ``middle_min_v``.
    * - DR4
      - Disabled bottom plates float in fast mode, so ``sfdr_fast`` depends on
@@ -46,9 +47,9 @@ listed in ``runs.rst`` with their commands.
      - risk
      - A transmission gate per unit ties the bottom plate to the top plate in
        fast mode, and every bench starts with clk high.
-     - ``start_states`` at every corner: four start states, goals on
-       ``sfdr_spread_db`` (at most 1 dB) and ``plate_min_v`` (at least
-       -0.1 V).
+     - ``start_states`` at every corner: four start states, with the
+       project's rows ``start_states`` (spread at most 1 dB) and
+       ``bottom_plates`` (at least -0.1 V after settling).
    * - DR5
      - ``.noise`` of the top plate against ground counts the unit switches'
        broadband noise on the plate parasitics.
@@ -57,7 +58,9 @@ listed in ``runs.rst`` with their commands.
        100 GHz and take the larger of that and 2kT/C from the bank's
        capacitance at the corner.
      - ``noise`` prints the integral to 20, 100 and 1000 GHz, ``ktc_uv`` and
-       the switch's VGS at the operating point.
+       the switch's VGS at the operating point. The 1000 GHz integral lies
+       2.7% above the 100 GHz one, outside the 2% asked, and is listed in
+       ``signoff/pending``.
    * - DR6
      - CB sized without the switch's overlap and channel leaves 0.11 V of
        overdrive at ss.
@@ -71,7 +74,8 @@ listed in ``runs.rst`` with their commands.
      - clk reaches phi1_n through three gates, and the gap delays sit in the
        NAND feedback.
      - ``psr_fast`` runs the 71.25 MHz tone too and prints ``psr_tone_db``
-       under mismatch.
+       under mismatch: 33.7 to 34.4 dB at tt, against about 45 dB expected
+       in the plan.
    * - DR8
      - The boosted gate passes the 1.6 V gate-bulk limit of the sg13_lv
        models.

@@ -45,8 +45,21 @@ the clock generator:
      - 1 (four transients at 1 ps)
      - 91 s
 
+The first ``.ci/run`` on a clean clone, with every bench at tt, ss and ff and the
+mismatch rows at tt, took 3 min 48 s of wall time and 24 min of CPU time on
+8 cores.
+
 At the default ``reltol=1e-3`` ``sfdr_fine`` took 37 s, but its held values were
 wrong by up to 2 mV (see the design notes).
+
+SFDR in fine mode at ss (DR6)
+-----------------------------
+
+``signoff run signoff/peptrack.toml`` runs ``sfdr_fine`` at ss in CI. On the
+schematic it gave 84.4 dBc at ss, 79.0 dBc at tt and 74.6 dBc at ff, where ff
+(bcs capacitors, 85 C) is the lowest. ``boost`` at ss gave a gate-source voltage
+of 0.92, 0.89 and 0.85 V and a replica on-resistance of 74, 93 and 135 ohm at
+0.35, 0.6 and 0.85 V.
 
 The kit's SOA check (DR8)
 -------------------------

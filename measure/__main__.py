@@ -9,8 +9,11 @@ from . import clocked, spectrum, stress
 from .raw import MeasureError, read
 
 
+PREFIX = ""
+
+
 def figure(name, value):
-    print(f"{name} = {value:.6g}")
+    print(f"{PREFIX}{name} = {value:.6g}")
 
 
 def cycles(args):
@@ -86,6 +89,7 @@ def run_stress(args):
 
 def parser():
     common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--prefix", default="", help="put before every figure's name")
     common.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="folder for relative file names (default: $SIGNOFF_DIR, else .)")
     timing = argparse.ArgumentParser(add_help=False, parents=[common])
@@ -126,7 +130,9 @@ def parser():
 
 
 def main(argv=None):
+    global PREFIX
     args = parser().parse_args(argv)
+    PREFIX = args.prefix
     try:
         args.run(args)
     except MeasureError as error:

@@ -60,3 +60,10 @@ def test_starts_spread(clocked_raw, tmp_path):
         result = figures(measure("starts", *order, "--points", points, "--bin", 7, "--dir", tmp_path))
         assert result["sfdr_spread_db"] == pytest.approx(6.0, abs=1e-6)
         assert result["sfdr_low_dbc"] == pytest.approx(60.0, abs=1e-6)
+
+
+def test_prefix(clocked_raw, tmp_path):
+    inputs = np.array([0.5, 0.0, -0.5, 0.25])
+    clocked_raw(inputs, inputs + 1e-3)
+    result = figures(measure("held", "clocked.raw", "--points", 4, "--prefix", "fast_", "--dir", tmp_path))
+    assert result == pytest.approx({"fast_held_error_mv": 1.0, "fast_pedestal_mv": 1.0}, abs=1e-6)

@@ -47,12 +47,18 @@ every value of a run.
 | largest device voltage at 1.32 V | at most 1.40 V | 1.42 V | 1.43 V | 1.42 V |
 | power, fine mode | at most 200 uW | 22.3 uW | | |
 | power, fast mode | at most 600 uW | 88.8 uW | | |
+| clock gap, phi1 falling to phi2 rising | 100 to 400 ps | 188 ps | 308 ps | 134 ps |
+| clock gap, phi2 falling to phi1 rising | 100 to 400 ps | 241 ps | 390 ps | 170 ps |
+| fast-mode SFDR spread over four start states | at most 1 dB | 0.10 dB | 0.06 dB | 0.14 dB |
 
-The largest device voltage is not met yet, and the extracted core, the behavioural model and
+The last three rows are the project's own, for the clock generator and the disabled bottom
+plates. The largest device voltage is not met yet, and the extracted core, the behavioural model and
 its agreement are not built. `signoff/pending` lists every open item with its reason. Supply
 ripple with the 71.25 MHz tone (fast mode) gives sidebands 33.7 to 34.4 dB below the ripple,
-because the ripple moves the sampling instant. The gain from input to held value is 0.995,
-which SFDR does not see.
+because the ripple moves the sampling instant. The gain from input to held value is 0.995 in
+fine mode, which SFDR does not see. From power-up in fast mode (`signoff sim signoff/peptrack.toml
+track --corner tt`) the cell holds with a gain of 0.976 and 0.06 mV offset, so its held error of
+12.1 mV is the switch's gate charge on the smaller bank, a linear gain error.
 
 ## Use
 
