@@ -97,7 +97,7 @@ Taking phi1 from phi1_n lengthened the gap from phi2's fall to phi1's rise to
 replaced by two inverters from hold_n. A single inverter after phi2 left 434 ps at
 ss. Feeding hold_n straight back let nand1's output edge couple into it, up to
 1.55 V, so the second inverter is sized to hold gate2. The gap at that edge is
-now 390 ps at ss, close to its 400 ps limit.
+now 385 ps at ss, close to its 400 ps limit.
 
 The clock generator's bench first solved its operating point at full supply
 and settled in a false state with hold_n near 1.0 V. It now ramps the supply

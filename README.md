@@ -47,8 +47,8 @@ every value of a run.
 | largest device voltage at 1.32 V | at most 1.40 V | 1.42 V | 1.43 V | 1.42 V |
 | power, fine mode | at most 200 uW | 22.3 uW | | |
 | power, fast mode | at most 600 uW | 88.8 uW | | |
-| clock gap, phi1 falling to phi2 rising | 100 to 400 ps | 188 ps | 308 ps | 134 ps |
-| clock gap, phi2 falling to phi1 rising | 100 to 400 ps | 241 ps | 390 ps | 170 ps |
+| clock gap, phi1 falling to phi2 rising | 100 to 400 ps | 185 ps | 303 ps | 132 ps |
+| clock gap, phi2 falling to phi1 rising | 100 to 400 ps | 237 ps | 385 ps | 167 ps |
 | fast-mode SFDR spread over four start states | at most 1 dB | 0.10 dB | 0.06 dB | 0.14 dB |
 
 The last three rows are the project's own, for the clock generator and the disabled bottom
