@@ -24,10 +24,4 @@ xtp3 b3 spd_n top vdd sg13_lv_pmos w=1u l=0.13u
 * mode inverter, static
 xin spd_n spd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xip spd_n spd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-
-* wire load estimates
-xwb0 b0 vss cparasitic c=3f
-xwb1 b1 vss cparasitic c=3f
-xwb2 b2 vss cparasitic c=3f
-xwb3 b3 vss cparasitic c=3f
 .ends peptrack_bank

@@ -29,8 +29,4 @@ xm10 g7 gate cb vss sg13_lv_nmos w=1u l=0.13u
 xm8 vin gate cb vss sg13_lv_nmos w=16u l=0.13u
 * dummy switch, balances the input's load
 xm9 vin gate vin vss sg13_lv_nmos w=4u l=0.13u
-
-* wire load estimates
-xwct ct vss cparasitic c=5f
-xwcb cb vss cparasitic c=10f
 .ends peptrack_boot

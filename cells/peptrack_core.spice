@@ -6,9 +6,4 @@
 xboot vin gate phi1 phi1_n phi2 vdd vss peptrack_boot
 xswitch vin top gate vss peptrack_switch
 xbank top spd vdd vss peptrack_bank
-
-* wire load estimates, until the core is drawn
-xwgate gate vss cparasitic c=10f
-xwtop top vss cparasitic c=10f
-xwvin vin vss cparasitic c=5f
 .ends peptrack_core
