@@ -1,5 +1,6 @@
 sampled noise in track, fine mode
-.include cells/peptrack.spice
+.include cells/peptrack_core.spice
+.include cells/peptrack_noc.spice
 .param period=25n speed=0
 
 * clock held high: track
@@ -9,24 +10,33 @@ vsn source_n 0 dc 0.6 ac 1
 .include benches/fixture.spice
 btemperature temperature 0 v = temper
 
+* the cell's blocks at this level, so that probes reach inside an extracted core
+xp vinp outp phi1 phi1_n phi2 spd vdd 0 peptrack_core
+xn vinn outn phi1 phi1_n phi2 spd vdd 0 peptrack_core
+xclock clk phi1 phi1_n phi2 vdd 0 peptrack_noc
+
+* the boosted nodes have no DC path in track
+.nodeset v(xp.xboot.ct)={vdd} v(xn.xboot.ct)={vdd}
+.nodeset v(xp.gate)={vdd} v(xn.gate)={vdd}
+.nodeset v(xp.xboot.cb)=0.6 v(xn.xboot.cb)=0.6
+.nodeset v(xp.xboot.g7)=0.6 v(xn.xboot.g7)=0.6
+
 * the held value is the top plate less the mean of the four bottom plates,
 * which stay on vss in hold; one unit alone would show kT over 250 fF
-bbottom_p bottom_p 0 v = (v(xdut.xp.xbank.b0) + v(xdut.xp.xbank.b1) + v(xdut.xp.xbank.b2) + v(xdut.xp.xbank.b3)) / 4
-bbottom_n bottom_n 0 v = (v(xdut.xn.xbank.b0) + v(xdut.xn.xbank.b1) + v(xdut.xn.xbank.b2) + v(xdut.xn.xbank.b3)) / 4
+bbottom_p bottom_p 0 v = (v(xp.xbank.b0) + v(xp.xbank.b1) + v(xp.xbank.b2) + v(xp.xbank.b3)) / 4
+bbottom_n bottom_n 0 v = (v(xn.xbank.b0) + v(xn.xbank.b1) + v(xn.xbank.b2) + v(xn.xbank.b3)) / 4
+
+* a differential current into the held nodes, open but in the admittance run
+iheld outn outp dc 0 ac 1
 
 .control
 op
-let vgs_switch_v = v(xdut.xp.gate) - v(vinp)
+let vgs_switch_v = v(xp.gate) - v(vinp)
 let kelvin = v(temperature) + 273.15
+set kelvin = "$&kelvin"
+let supply = v(vdd)
+set supply = "$&supply"
 print vgs_switch_v
-
-* bank capacitance at the corner, every unit to the top plate in fine mode
-let bank_p = @c.xdut.xp.xbank.xc0.c1[capacitance] + @c.xdut.xp.xbank.xc1.c1[capacitance] + @c.xdut.xp.xbank.xc2.c1[capacitance] + @c.xdut.xp.xbank.xc3.c1[capacitance]
-let bank_n = @c.xdut.xn.xbank.xc0.c1[capacitance] + @c.xdut.xn.xbank.xc1.c1[capacitance] + @c.xdut.xn.xbank.xc2.c1[capacitance] + @c.xdut.xn.xbank.xc3.c1[capacitance]
-let bank_pf = bank_p * 1e12
-let ktc_uv = sqrt(1.380649e-23 * kelvin * (1 / bank_p + 1 / bank_n)) * 1e6
-print bank_pf ktc_uv
-set ktc = "$&ktc_uv"
 
 * each bank, to three upper limits
 foreach limit 20g 100g 1000g
@@ -39,7 +49,16 @@ foreach limit 20g 100g 1000g
   let total = noise_{$limit}_uv
   set noise_$limit = "$&total"
 end
-let noise_uv = max($noise_100g, $ktc)
+
+* held capacitance in hold from the admittance at 10 MHz, every element of the
+* netlist included: 1/Cp + 1/Cn = 2 pi f |v(outp) - v(outn)| for 1 A
+alter @vclk[pulse] = [ 0 $supply 1 50p 50p 1 2 ]
+ac lin 1 10meg 10meg
+let inverse = real(2 * pi * 10e6 * mag(v(outp) - v(outn)))
+let held_pf = 2e12 / inverse
+let ktc_uv = sqrt(1.380649e-23 * $kelvin * inverse) * 1e6
+print held_pf ktc_uv
+let noise_uv = max($noise_100g, ktc_uv)
 print noise_uv
 .endc
 .end

@@ -4,21 +4,23 @@ ripple on vdd against the held value, fast mode, dc input and then the 71.25 MHz
 .param tone={57/128/period}
 .param sine=0
 
-* 20 mV, 10 MHz
-vdd vdd 0 sin({vdd} 0.02 10meg)
+* 20 mV, 10 MHz on the ramped supply
+vsupply supply 0 pwl(0 0 1n {vdd})
+vripple vdd supply sin(0 0.02 10meg)
 vsp source_p 0 sin({0.6+0.25*(1-sine)} {0.25*sine} {tone})
 vsn source_n 0 sin({0.6-0.25*(1-sine)} {-0.25*sine} {tone})
 .include benches/fixture.spice
+xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn)
 
 .control
-tran 0.1n 225n
+tran 0.1n 225n uic
 set filetype=binary
 write psr_fast.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
 alterparam sine=1
 reset
-tran 0.1n 825n
+tran 0.1n 825n uic
 write psr_fast_tone.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
 .endc
 .end

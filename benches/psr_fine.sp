@@ -2,14 +2,16 @@ ripple on vdd against the held value, fine mode, positive full-scale dc input
 .include cells/peptrack.spice
 .param period=25n speed=0
 
-* 20 mV, 10 MHz
-vdd vdd 0 sin({vdd} 0.02 10meg)
+* 20 mV, 10 MHz on the ramped supply
+vsupply supply 0 pwl(0 0 1n {vdd})
+vripple vdd supply sin(0 0.02 10meg)
 vsp source_p 0 0.85
 vsn source_n 0 0.35
 .include benches/fixture.spice
+xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn)
-.tran 0.1n {36*period}
+.tran 0.1n {36*period} uic
 
 .control
 run

@@ -3,13 +3,14 @@ sfdr in fast mode, 71.25 MHz at 160 MS/s
 .param period=6.25n speed=1
 .param tone={57/128/period}
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 1n {vdd})
 vsp source_p 0 sin(0.6 0.25 {tone})
 vsn source_n 0 sin(0.6 -0.25 {tone})
 .include benches/fixture.spice
+xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn) v(vdd) i(vdd)
-.tran 0.1n {132*period}
+.tran 0.1n {132*period} uic
 
 .control
 run

@@ -5,7 +5,7 @@ track from power-up, fine mode then fast mode, slow sine then dc steps
 .param sine_end={ramp+64*period}
 
 * supply ramp with every capacitor empty
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vdd vdd 0 pwl(0 0 1n {vdd})
 
 * one sine period over 64 samples, then +0.5, 0 and -0.5 V differential, 4 cycles each;
 * the steps change in hold, 1 ns after a falling edge
@@ -16,6 +16,7 @@ bdiff difference 0 v = (time < sine_end ? 0.5*sin(2*pi*(time-ramp)/(64*period)) 
 bsp source_p 0 v = 0.6 + 0.5*v(difference)
 bsn source_n 0 v = 0.6 - 0.5*v(difference)
 .include benches/fixture.spice
+xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn)
 .tran 0.1n {sine_end+13*period} uic

@@ -18,20 +18,20 @@ def figure(name, value):
 
 def cycles(args):
     plot = read(Path(args.dir) / args.raw)[0]
-    return clocked.sample(plot, args.skip, args.points, args.clock, args.inputs, args.outputs)
+    return clocked.sample(plot, args.skip, args.points, args.clock, args.inputs, args.outputs, args.read)
 
 
 def run_sfdr(args):
     dbc, spur = spectrum.sfdr(cycles(args).held, args.bin)
-    figure("sfdr_dbc", dbc)
-    figure("spur_bin", spur)
+    figure(f"{args.name}_dbc", dbc)
+    figure(f"{args.name}_spur_bin", spur)
 
 
 def run_starts(args):
     found = []
     for name in args.raws:
         plot = read(Path(args.dir) / name)[0]
-        held = clocked.sample(plot, args.skip, args.points, args.clock, args.inputs, args.outputs).held
+        held = clocked.sample(plot, args.skip, args.points, args.clock, args.inputs, args.outputs, args.read).held
         found.append(spectrum.sfdr(held, args.bin)[0])
         figure(f"sfdr_{Path(name).stem}_dbc", found[-1])
     figure("sfdr_spread_db", max(found) - min(found))
@@ -74,12 +74,18 @@ def run_psr(args):
 def run_stress(args):
     found, unexpanded = stress.devices(Path(args.dir) / args.netlist)
     ranking = stress.scan(found, [Path(args.dir) / name for name in args.raws])
+    cell = [worst for worst in ranking if not args.cell or worst.device.split(".")[0] in args.cell]
+    if not cell:
+        raise MeasureError(f"no device lies under the cell's instances {' '.join(args.cell)}")
 
     def describe(worst):
         return f"{worst.device} {worst.pair} {worst.value:.4f} V at {worst.time * 1e9:.3f} ns in {worst.file}"
 
-    figure("stress_max_v", ranking[0].value)
-    print(f"worst device: {describe(ranking[0])}")
+    figure("stress_max_v", cell[0].value)
+    print(f"worst device: {describe(cell[0])}")
+    print("worst device of each block:")
+    for name, worst in sorted(stress.worst_by_block(ranking, found, args.blocks).items()):
+        print(f"  {name or 'elsewhere'}: {describe(worst)}")
     print(f"most stressed of {len(found)} devices:")
     for worst in ranking[:10]:
         print(f"  {describe(worst)}")
@@ -98,6 +104,8 @@ def parser():
     timing.add_argument("--clock", default="clk")
     timing.add_argument("--inputs", nargs=2, default=("vinp", "vinn"), metavar=("P", "N"))
     timing.add_argument("--outputs", nargs=2, default=("outp", "outn"), metavar=("P", "N"))
+    timing.add_argument("--read", type=float, default=clocked.HOLD,
+                        help=f"held value read this share of the period after the falling edge (default {clocked.HOLD})")
     sampled = argparse.ArgumentParser(add_help=False, parents=[timing])
     sampled.add_argument("raw", help="transient raw file of the whole track-and-hold")
 
@@ -105,6 +113,7 @@ def parser():
     commands = main.add_subparsers(dest="command", required=True)
     sfdr = commands.add_parser("sfdr", parents=[sampled], help="SFDR of the held samples")
     sfdr.add_argument("--bin", type=int, help="fundamental bin (default: the largest)")
+    sfdr.add_argument("--name", default="sfdr", help="figure names NAME_dbc and NAME_spur_bin")
     sfdr.set_defaults(run=run_sfdr)
     starts = commands.add_parser("starts", parents=[timing], help="SFDR of several records and their spread")
     starts.add_argument("raws", nargs="+", metavar="RAW", help="records of one circuit from different start states")
@@ -123,6 +132,10 @@ def parser():
     psr.add_argument("--tone-bin", type=int, help="bin of a full-scale input tone")
     psr.set_defaults(run=run_psr)
     scan = commands.add_parser("stress", parents=[common], help="largest |VGS|, |VGD| or |VDS| of any MOS device")
+    scan.add_argument("--cell", nargs="+", default=[], metavar="INSTANCE",
+                      help="top-level instances that make up the cell (default: every device counts)")
+    scan.add_argument("--blocks", nargs="+", default=[], metavar="INSTANCE",
+                      help="instance paths whose worst device is printed")
     scan.add_argument("netlist")
     scan.add_argument("raws", nargs="+")
     scan.set_defaults(run=run_stress)

@@ -40,16 +40,18 @@ def edges(plot, skip, points, clock="clk"):
     return times, period
 
 
-def sample(plot, skip, points, clock="clk", inputs=("vinp", "vinn"), outputs=("outp", "outn")):
+def sample(plot, skip, points, clock="clk", inputs=("vinp", "vinn"), outputs=("outp", "outn"), read=HOLD):
+    if not 0 < read < 0.5:
+        raise MeasureError(f"a held value is read in hold, between 0 and 0.5 of the period, not at {read}")
     time = plot.scale
     times, period = edges(plot, skip, points, clock)
-    if times[-1] + HOLD * period > time[-1]:
+    if times[-1] + read * period > time[-1]:
         raise MeasureError("the record ends before the last held value")
 
     def difference(pair, at):
         return np.interp(at, time, plot[pair[0]] - plot[pair[1]])
 
-    return Cycles(times, period, difference(inputs, times), difference(outputs, times + HOLD * period))
+    return Cycles(times, period, difference(inputs, times), difference(outputs, times + read * period))
 
 
 def gate_source(plot, skip, points, gate, source, clock="clk"):

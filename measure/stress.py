@@ -124,6 +124,27 @@ def devices(netlist):
     return found, unexpanded
 
 
+def block(device, blocks):
+    """The longest of the named instance paths that holds a device.
+
+    An extracted cell is flat, so its devices sit directly under the cell's instance
+    and keep their block only in the names of inner nets (xp.xboot_mid).
+    """
+    places = [device.path] + [node.replace("_", ".", 1) for node in device.nodes.values()]
+    found = [name for name in blocks
+             if device.path.startswith(name + ".") or (device.path.count(".") == 1 and
+                                                       any(place.startswith(name + ".") for place in places[1:]))]
+    return max(found, key=len, default="")
+
+
+def worst_by_block(ranking, found, blocks):
+    where = {device.path: block(device, blocks) for device in found}
+    worst = {}
+    for stress in ranking:
+        worst.setdefault(where[stress.device], stress)
+    return worst
+
+
 def voltage(plot, node, file):
     if node == "0":
         return np.zeros(len(plot.scale))

@@ -67,3 +67,34 @@ def test_prefix(clocked_raw, tmp_path):
     clocked_raw(inputs, inputs + 1e-3)
     result = figures(measure("held", "clocked.raw", "--points", 4, "--prefix", "fast_", "--dir", tmp_path))
     assert result == pytest.approx({"fast_held_error_mv": 1.0, "fast_pedestal_mv": 1.0}, abs=1e-6)
+
+
+def test_sfdr_names_and_read(clocked_raw, tmp_path):
+    # a third harmonic 70 dB down late in hold, and 40 dB down at 0.25 of the period
+    points = 32
+    phase = 2 * np.pi * 5 * np.arange(points) / points
+    tone = 0.5 * np.sin(phase)
+    clocked_raw(tone, tone + 0.5 * 10 ** (-70 / 20) * np.sin(3 * phase))
+    late = figures(measure("sfdr", "clocked.raw", "--points", points, "--bin", 5, "--dir", tmp_path))
+    assert late == pytest.approx({"sfdr_dbc": 70.0, "sfdr_spur_bin": 15}, abs=1e-6)
+    early = figures(measure("sfdr", "clocked.raw", "--points", points, "--bin", 5, "--read", 0.1,
+                            "--name", "sfdr_early", "--dir", tmp_path))
+    assert set(early) == {"sfdr_early_dbc", "sfdr_early_spur_bin"}
+    assert early["sfdr_early_dbc"] < 60
+
+
+def test_stress_cell_and_blocks(raw_writer, tmp_path):
+    raw_writer("stress.raw", record(x1_gate=(3, 1.7), x2_xs_n=(5, -0.75)))
+    result = measure("stress", "--dir", tmp_path, "--cell", "x2", "--blocks", "x1", "x2", "x2.xs", "--",
+                     CASES / "stress_top.sp", "stress.raw")
+    assert figures(result) == pytest.approx({"stress_max_v": 1.35}, abs=1e-6)
+    assert "worst device: x2.xs.xm2 vgd 1.3500 V" in result.stdout
+    assert "  x1: x1.xs.xm1 vgd 1.2000 V" in result.stdout
+    assert "  x2.xs: x2.xs.xm2 vgd 1.3500 V" in result.stdout
+    assert "  x2: " not in result.stdout
+
+
+def test_stress_cell_missing(raw_writer, tmp_path):
+    raw_writer("stress.raw", record())
+    result = measure("stress", "--dir", tmp_path, "--cell", "x9", "--", CASES / "stress_top.sp", "stress.raw")
+    assert result.returncode == 1 and "x9" in result.stderr

@@ -77,3 +77,22 @@ def test_vgs_level_out_of_range(raw_writer, tmp_path):
     gate_record(raw_writer, "gates.raw", [1.0] * 4, [1.0] * 4)
     result = measure("vgs", "gates.raw", "--points", 3, "--gates", "gp", "gn", "--levels", "0.2", "--dir", tmp_path)
     assert result.returncode == 1 and "0.2" in result.stderr
+
+
+def test_read_instant(clocked_raw):
+    # the synthetic held value settles from 0.2 of the period on, so a read at 0.1 sees the track ramp
+    inputs = np.array([0.5, 0.0, -0.5, 0.25])
+    held = inputs + 1e-3
+    path, edges = clocked_raw(inputs, held)
+    late = sample(read(path)[0], 0, 4, read=0.45)
+    assert np.allclose(late.held, held, rtol=0, atol=1e-12)
+    early = sample(read(path)[0], 0, 4, read=0.3)
+    assert np.allclose(early.held, held, rtol=0, atol=1e-12)
+    assert not np.allclose(sample(read(path)[0], 0, 4, read=0.1).held, held, rtol=0, atol=1e-4)
+
+
+@pytest.mark.parametrize("instant", [0.0, 0.5, 0.7])
+def test_read_outside_hold(clocked_raw, instant):
+    path, _ = clocked_raw(np.zeros(4), np.zeros(4))
+    with pytest.raises(MeasureError, match="in hold"):
+        sample(read(path)[0], 0, 4, read=instant)

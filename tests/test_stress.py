@@ -54,3 +54,13 @@ def test_missing_node(raw_writer):
     del vectors["x2.xs.n"]
     with pytest.raises(MeasureError, match="x2.xs.n .*x2.xs.xm2"):
         scan(devices(NETLIST)[0], [raw_writer("partial.raw", vectors)])
+
+
+def test_block_of_flat_extracted_device():
+    from measure.stress import Device, block
+    blocks = ["xp", "xp.xboot", "xp.xbank", "xclock"]
+    inner = Device("xp.x12", "sg13_lv_nmos", {"d": "xp.gate", "g": "vdd", "s": "xp.xboot_mid", "b": "0"})
+    ports = Device("xp.x3", "sg13_lv_nmos", {"d": "outp", "g": "xp.gate", "s": "vinp", "b": "0"})
+    schematic = Device("xp.xbank.xs1", "sg13_lv_nmos", {"d": "xp.xbank.b1", "g": "xp.xbank.spd_n", "s": "0", "b": "0"})
+    bench = Device("xloadp", "sg13_lv_nmos", {"d": "drain_p", "g": "outp", "s": "tail", "b": "0"})
+    assert [block(device, blocks) for device in (inner, ports, schematic, bench)] == ["xp.xboot", "xp", "xp.xbank", ""]
