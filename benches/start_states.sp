@@ -27,13 +27,16 @@ xclock clk phi1 phi1_n phi2 vdd 0 peptrack_noc
 set filetype=binary
 set floor = 1
 foreach state clock_high clock_low plate_low plate_high
+* clk low first: the comparator's fire moves with the sampling edge
   strcmp other $state clock_low
   if $other = 0
     alter @vclk[pulse] = [ 0 $supply 3.125n 50p 50p 3.075n 6.25n ]
+    alter @vfire[pulse] = [ 0 1.2 2.875n 50p 50p 0.2n 6.25n ]
   end
   strcmp other $state plate_low
   if $other = 0
     alter @vclk[pulse] = [ $supply 0 3.125n 50p 50p 3.075n 6.25n ]
+    alter @vfire[pulse] = [ 0 1.2 6n 50p 50p 0.2n 6.25n ]
     alterparam plate=-0.2
     reset
   end

@@ -51,15 +51,18 @@ def run_dc(args):
 
 def run_vgs(args):
     plot = read(Path(args.dir) / args.raw)[0]
+    sources = args.sources or args.inputs
+    if len(sources) != len(args.gates):
+        raise MeasureError(f"{len(args.gates)} gates need as many sources, not {len(sources)}")
     sides = [clocked.gate_source(plot, args.skip, args.points, gate, source, args.clock)
-             for gate, source in zip(args.gates, args.inputs)]
+             for gate, source in zip(args.gates, sources)]
     every = np.concatenate([vgs for _, vgs in sides])
     figure("vgs_spread_mv", 1e3 * (every.max() - every.min()))
     sources, vgs = sides[0]
     for level in args.levels:
         nearest = np.argmin(np.abs(sources - level))
         if abs(sources[nearest] - level) > 0.01:
-            raise MeasureError(f"no track phase of {args.inputs[0]} lies within 10 mV of {level} V")
+            raise MeasureError(f"no track phase of {sources[0]} lies within 10 mV of {level} V")
         figure(f"vgs_{round(level * 100):03d}_v", vgs[nearest])
 
 
@@ -122,7 +125,8 @@ def parser():
     commands.add_parser("held", parents=[sampled], help="held error and pedestal").set_defaults(run=run_held)
     commands.add_parser("dc", parents=[sampled], help="gain and offset over DC steps").set_defaults(run=run_dc)
     vgs = commands.add_parser("vgs", parents=[sampled], help="switch gate-source voltage late in track")
-    vgs.add_argument("--gates", nargs=2, required=True, metavar=("P", "N"), help="gate nodes of the two switches")
+    vgs.add_argument("--gates", nargs="+", required=True, metavar="GATE", help="gate nodes of the switches")
+    vgs.add_argument("--sources", nargs="+", metavar="SOURCE", help="source node of each switch (default: --inputs)")
     vgs.add_argument("--levels", nargs="+", type=float, default=[0.35, 0.6, 0.85], help="inputs at which VGS is printed")
     vgs.set_defaults(run=run_vgs)
     psr = commands.add_parser("psr", parents=[sampled], help="supply ripple rejection")

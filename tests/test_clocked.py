@@ -96,3 +96,21 @@ def test_read_outside_hold(clocked_raw, instant):
     path, _ = clocked_raw(np.zeros(4), np.zeros(4))
     with pytest.raises(MeasureError, match="in hold"):
         sample(read(path)[0], 0, 4, read=instant)
+
+
+def test_vgs_one_switch(raw_writer, tmp_path):
+    from test_cli import figures, measure
+    gate_record(raw_writer, "gates.raw", [1.02, 1.02, 1.02, 1.02], [1.01, 1.03, 1.08, 1.08])
+    result = figures(measure("vgs", "gates.raw", "--points", 3, "--gates", "gn", "--sources", "vinn",
+                             "--levels", "0.35", "0.6", "0.85", "--dir", tmp_path))
+    # vinn runs 0.85, 0.6, 0.35 while vinp runs the other way
+    assert result["vgs_spread_mv"] == pytest.approx(70, abs=1e-6)
+    assert result["vgs_035_v"] == pytest.approx(1.08, abs=1e-9)
+    assert result["vgs_085_v"] == pytest.approx(1.01, abs=1e-9)
+
+
+def test_vgs_sources_must_pair(raw_writer, tmp_path):
+    from test_cli import measure
+    gate_record(raw_writer, "gates.raw", [1.0] * 4, [1.0] * 4)
+    result = measure("vgs", "gates.raw", "--points", 3, "--gates", "gp", "gn", "--sources", "vinp", "--dir", tmp_path)
+    assert result.returncode == 1 and "2 gates" in result.stderr
