@@ -49,6 +49,19 @@ def run_dc(args):
     figure("offset_mv", 1e3 * offset)
 
 
+def run_feedthrough(args):
+    static, moving = (read(Path(args.dir) / name)[0] for name in (args.static, args.moving))
+
+    def held(plot, outputs=args.outputs):
+        return clocked.sample(plot, args.skip, args.points, args.clock, args.inputs, outputs, args.read)
+
+    gain = clocked.feedthrough(held(static), held(moving), held(moving, args.inputs).held)
+    if gain == 0:
+        raise MeasureError("the held value does not move at all")
+    figure("feedthrough_db", 20 * np.log10(abs(gain)))
+    figure("feedthrough_sign", np.sign(gain))
+
+
 def run_vgs(args):
     plot = read(Path(args.dir) / args.raw)[0]
     sources = args.sources or args.inputs
@@ -124,6 +137,11 @@ def parser():
     starts.set_defaults(run=run_starts)
     commands.add_parser("held", parents=[sampled], help="held error and pedestal").set_defaults(run=run_held)
     commands.add_parser("dc", parents=[sampled], help="gain and offset over DC steps").set_defaults(run=run_dc)
+    moved = commands.add_parser("feedthrough", parents=[timing],
+                                help="held value's change against the input's change in hold, in dB")
+    moved.add_argument("static", help="record whose input stays at the sampled value through hold")
+    moved.add_argument("moving", help="record that samples the same inputs and moves them in hold")
+    moved.set_defaults(run=run_feedthrough)
     vgs = commands.add_parser("vgs", parents=[sampled], help="switch gate-source voltage late in track")
     vgs.add_argument("--gates", nargs="+", required=True, metavar="GATE", help="gate nodes of the switches")
     vgs.add_argument("--sources", nargs="+", metavar="SOURCE", help="source node of each switch (default: --inputs)")

@@ -77,3 +77,18 @@ def line_fit(cycles):
         raise MeasureError("a gain fit needs at least two input levels")
     gain, offset = np.polyfit(cycles.inputs, cycles.held, 1)
     return float(gain), float(offset)
+
+
+def feedthrough(static, moving, moved):
+    """Held value's change against the input's change in hold, from two records that sample the same inputs.
+
+    moved holds the moving record's input at the read instant.
+    """
+    if len(static.held) != len(moving.held):
+        raise MeasureError(f"the records give {len(static.held)} and {len(moving.held)} held values")
+    if np.max(np.abs(static.inputs - moving.inputs)) > 1e-3:
+        raise MeasureError("the two records sample different inputs")
+    step = float(np.mean(moved - moving.inputs))
+    if abs(step) < 1e-3:
+        raise MeasureError("the input does not move in hold")
+    return float(np.mean(moving.held - static.held)) / step

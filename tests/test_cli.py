@@ -98,3 +98,35 @@ def test_stress_cell_missing(raw_writer, tmp_path):
     raw_writer("stress.raw", record())
     result = measure("stress", "--dir", tmp_path, "--cell", "x9", "--", CASES / "stress_top.sp", "stress.raw")
     assert result.returncode == 1 and "x9" in result.stderr
+
+
+def moving_record(clocked_raw, name, inputs, held, step):
+    # the input moves by step from 0.2 of the period after each edge, while the held value stays put
+    period, first = 25e-9, 20.03e-9
+
+    def differential(time):
+        since = (time - first) % period
+        base = np.interp(time, first + period * np.arange(len(inputs)) - 0.45 * period, inputs)
+        return base + np.where((time > first) & (since > 0.2 * period) & (since < 0.48 * period), step, 0.0)
+
+    return clocked_raw(differential, held, name=name)
+
+
+@pytest.mark.parametrize("ratio", [-1e-3, 3e-3])
+def test_feedthrough(clocked_raw, tmp_path, ratio):
+    inputs = np.array([0.25, 0.25, 0.25, 0.25])
+    moving_record(clocked_raw, "static.raw", inputs, inputs, 0.0)
+    moving_record(clocked_raw, "moving.raw", inputs, inputs + ratio * -0.5, -0.5)
+    result = figures(measure("feedthrough", "static.raw", "moving.raw", "--points", 3, "--dir", tmp_path))
+    assert result["feedthrough_db"] == pytest.approx(20 * np.log10(abs(ratio)), abs=1e-4)
+    assert result["feedthrough_sign"] == np.sign(ratio)
+
+
+def test_feedthrough_needs_a_moving_input(clocked_raw, tmp_path):
+    inputs = np.array([0.25, 0.25, 0.25, 0.25])
+    moving_record(clocked_raw, "static.raw", inputs, inputs, 0.0)
+    moving_record(clocked_raw, "other.raw", inputs - 0.1, inputs, 0.0)
+    result = measure("feedthrough", "static.raw", "static.raw", "--points", 3, "--dir", tmp_path)
+    assert result.returncode == 1 and "does not move" in result.stderr
+    result = measure("feedthrough", "static.raw", "other.raw", "--points", 3, "--dir", tmp_path)
+    assert result.returncode == 1 and "different inputs" in result.stderr
