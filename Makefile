@@ -1,8 +1,10 @@
 CORNER ?= tt
 MODE ?= fine
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT := build/layout
 
-.PHONY: sim psr noc unit signoff pending test layout model spectra clean
+.PHONY: sim psr noc unit signoff pending test gds layout model spectra clean
 
 sim:
 	signoff sim signoff/peptrack.toml sfdr_$(MODE) --corner $(CORNER)
@@ -16,7 +18,7 @@ noc:
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -25,7 +27,25 @@ pending:
 
 test: unit signoff pending
 
-layout model spectra:
+gds:
+	mkdir -p $(LAYOUT)
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/peptrack_core.py
+
+# the kit's LVS exits 0 on a mismatch, so its verdict is read from the log
+layout: gds
+	python3 $(KLAYOUT_KIT)/tech/drc/run_drc.py --path=$(LAYOUT)/peptrack_core.gds --topcell=peptrack_core \
+	  --mp=1 --density_thr=1 --no_density --run_dir=$(LAYOUT)/drc > $(LAYOUT)/drc.log 2>&1 \
+	  || { grep -E "Violated|ERROR" $(LAYOUT)/drc.log; exit 1; }
+	grep "DRC Check Passed" $(LAYOUT)/drc.log
+	python3 layout/lvs_netlist.py cells/peptrack_core.spice $(LAYOUT)/peptrack_core.cdl
+	python3 $(KLAYOUT_KIT)/tech/lvs/run_lvs.py --layout=$(LAYOUT)/peptrack_core.gds --netlist=$(LAYOUT)/peptrack_core.cdl \
+	  --topcell=peptrack_core --run_dir=$(LAYOUT)/lvs --run_mode=deep > $(LAYOUT)/lvs.log 2>&1
+	grep "Netlists match" $(LAYOUT)/lvs.log || { grep -E "ERROR" $(LAYOUT)/lvs.log; exit 1; }
+	signoff extract signoff/peptrack_core.toml peptrack_core
+	python3 layout/capacitance.py build/extracted/peptrack_core.spice
+	python3 layout/rules.py $(LAYOUT)/peptrack_core.gds
+
+model spectra:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

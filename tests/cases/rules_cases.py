@@ -1,0 +1,145 @@
+# generates the small GDS cases of tests/test_rules.py into the folder given on the command line
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+         "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+
+
+def draw(cell, layer, left, bottom, right, top):
+    cell.shapes(cell.layout().layer(*layer)).insert(kdb.DBox(left, bottom, right, top))
+
+
+def tie(cell, x=0.0, y=0.0):
+    draw(cell, ACTIV, x, y, x + 1, y + 1)
+    draw(cell, PSD, x - 0.1, y - 0.1, x + 1.1, y + 1.1)
+
+
+def beside(cell, layer, width, gap, run, length=None, neighbour=0.2):
+    draw(cell, METAL[layer], 0, 0, width, length or run)
+    draw(cell, METAL[layer], width + gap, 0, width + gap + neighbour, run)
+
+
+def axis(cell, far, side):
+    tie(cell)
+    if side > 0:
+        draw(cell, ACTIV, 1 + far - 2, 0, 1 + far, 1)
+    else:
+        draw(cell, ACTIV, -far, 0, -far + 2, 1)
+
+
+def angled(cell, far, degrees):
+    step_x = round(far * math.cos(math.radians(degrees)), 3)
+    step_y = round(far * math.sin(math.radians(degrees)), 3)
+    tie(cell)
+    draw(cell, ACTIV, step_x, step_y, step_x + 1, step_y + 1)
+
+
+def two_areas(cell, left, right):
+    tie(cell)
+    draw(cell, ACTIV, -left, 0, -left + 2, 1)
+    draw(cell, ACTIV, 1 + right - 2, 0, 1 + right, 1)
+
+
+def sides(cell, left, right):
+    draw(cell, METAL["Metal2"], 0, 0, 0.5, 2)
+    draw(cell, METAL["Metal2"], -left - 0.2, 0, -left, 2)
+    draw(cell, METAL["Metal2"], 0.5 + right, 0, 0.5 + right + 0.2, 2)
+
+
+def nwell_over_nplus(cell):
+    tie(cell)
+    draw(cell, ACTIV, 20, 0, 22, 1)
+    draw(cell, NWELL, 19, -1, 23, 2)
+
+
+def tie_in_nwell(cell):
+    tie(cell)
+    draw(cell, NWELL, -1, -1, 2, 2)
+    draw(cell, ACTIV, 18, 0, 20, 1)
+
+
+def pplus_far(cell):
+    tie(cell)
+    draw(cell, ACTIV, 40, 0, 42, 1)
+    draw(cell, PSD, 39.9, -0.1, 42.1, 1.1)
+
+
+def touching(cell):
+    draw(cell, METAL["Metal2"], 0, 0, 0.25, 2)
+    draw(cell, METAL["Metal2"], 0.25, 0, 0.5, 2)
+    draw(cell, METAL["Metal2"], 0.73, 0, 0.93, 2)
+
+
+CASES = {
+    "lu_axis_19_tie_left": lambda cell: axis(cell, 19, 1),
+    "lu_axis_21_tie_left": lambda cell: axis(cell, 21, 1),
+    "lu_axis_19_tie_right": lambda cell: axis(cell, 19, -1),
+    "lu_axis_21_tie_right": lambda cell: axis(cell, 21, -1),
+    "lu_diagonal_19": lambda cell: angled(cell, 19, 45),
+    "lu_diagonal_21": lambda cell: angled(cell, 21, 45),
+    "lu_angle_21": lambda cell: angled(cell, 21, 22.5),
+    "lu_long": lambda cell: (tie(cell), draw(cell, ACTIV, 5, 0, 25, 1)),
+    "lu_worst_left": lambda cell: two_areas(cell, 23, 21),
+    "lu_worst_right": lambda cell: two_areas(cell, 21, 23),
+    "lu_no_tie": lambda cell: draw(cell, ACTIV, 0, 0, 2, 1),
+    "lu_nwell": nwell_over_nplus,
+    "lu_tie_in_nwell": tie_in_nwell,
+    "lu_pplus": pplus_far,
+    "no_activ": lambda cell: beside(cell, "Metal2", 0.5, 0.25, 2),
+    "m2_023": lambda cell: beside(cell, "Metal2", 0.5, 0.23, 2),
+    "m2_025": lambda cell: beside(cell, "Metal2", 0.5, 0.25, 2),
+    "m2_short_run": lambda cell: beside(cell, "Metal2", 0.5, 0.23, 0.8, length=2),
+    "m2_run_1": lambda cell: beside(cell, "Metal2", 0.5, 0.23, 1.0, length=2),
+    "m2_narrow_035": lambda cell: beside(cell, "Metal2", 0.35, 0.23, 2),
+    "m2_touching": touching,
+    "m2_worst_left": lambda cell: sides(cell, 0.20, 0.23),
+    "m2_worst_right": lambda cell: sides(cell, 0.23, 0.20),
+    "m1_021": lambda cell: beside(cell, "Metal1", 0.35, 0.21, 2),
+    "m1_023": lambda cell: beside(cell, "Metal1", 0.35, 0.23, 2),
+    "m1_narrow_021": lambda cell: beside(cell, "Metal1", 0.28, 0.21, 2),
+    "m1_width_030": lambda cell: beside(cell, "Metal1", 0.30, 0.21, 2),
+    "m3_023": lambda cell: beside(cell, "Metal3", 0.5, 0.23, 2),
+    "m4_023": lambda cell: beside(cell, "Metal4", 0.5, 0.23, 2),
+    "m5_023": lambda cell: beside(cell, "Metal5", 0.5, 0.23, 2),
+    "tm1_023": lambda cell: beside(cell, "TopMetal1", 0.5, 0.23, 2),
+    "m2_big_050": lambda cell: beside(cell, "Metal2", 12, 0.5, 12),
+    "m2_big_070": lambda cell: beside(cell, "Metal2", 12, 0.7, 12),
+    "m2_big_short_050": lambda cell: beside(cell, "Metal2", 12, 0.5, 9, length=12),
+    "m1_big_050": lambda cell: beside(cell, "Metal1", 12, 0.5, 12),
+    "m2_both_big_020": lambda cell: beside(cell, "Metal2", 12, 0.2, 12, neighbour=12),
+    "tm2_45": lambda cell: beside(cell, "TopMetal2", 6, 4.5, 60, neighbour=2),
+    "tm2_55": lambda cell: beside(cell, "TopMetal2", 6, 5.5, 60, neighbour=2),
+    "tm2_short_45": lambda cell: beside(cell, "TopMetal2", 6, 4.5, 40, length=60, neighbour=2),
+    "tm2_width_5": lambda cell: beside(cell, "TopMetal2", 5, 4.5, 60, neighbour=2),
+    "empty_cell": lambda cell: None,
+}
+
+
+def write(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_libname = "generated by tests/cases/rules_cases.py"
+
+    for name, build in CASES.items():
+        layout = kdb.Layout()
+        layout.dbu = 0.001
+        build(layout.create_cell("TOP"))
+        layout.write(str(folder / f"{name}.gds"), options)
+
+    kdb.Layout().write(str(folder / "no_cell.gds"), options)
+    return folder
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: rules_cases.py FOLDER")
+    write(sys.argv[1])
