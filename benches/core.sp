@@ -30,7 +30,7 @@ xload drain top tail 0 sg13_lv_nmos w=4u l=0.13u
 xtail tail fire 0 0 sg13_lv_nmos w=4u l=0.13u
 xreset drain fire vdd_comparator vdd_comparator sg13_lv_pmos w=1u l=0.13u
 
-.option reltol=1e-4 rshunt=1e12
+.option reltol=1e-5 rshunt=1e12
 .save v(clk) v(vin) v(xcore.gate)
 .tran 0.1n {23*period} uic
 

@@ -31,7 +31,7 @@ xresetdn drain_n fire vdd_comparator vdd_comparator sg13_lv_pmos w=1u l=0.13u
 
 * decks ramp vdd from empty capacitors (uic) with clk high, so there is no
 * operating point to solve and the clock generator's latch powers up as on silicon
-.option reltol=1e-4
+.option reltol=1e-5
 
 * the boosted nodes have no DC path, and at -40 C the solver stalls without a
 * shunt; 1 Tohm moves a held value by 0.01 uV

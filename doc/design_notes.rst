@@ -59,14 +59,25 @@ gate node down while M7 drove it from CB's top plate. The attempts, each run on
    removed.
 2. phi1 taken from phi1_n through an inverter, so that phi1 rises only after
    phi1_n has fallen; M8 16 um and M7 1 um, so that M8 follows the gate node
-   sooner: the bootstrap driver's devices stay below 1.40 V.
+   sooner: the bootstrap driver's devices stay below 1.40 V at tt. At ss and
+   1.32 V, M6 of both sides still reaches 1.425 V for about 150 ps at each
+   start of track, because phi1 is high while CB's bottom plate dips to about
+   -0.1 V before M8 conducts.
 3. The same, with nand1's clock input moved next to its output: 1.55 V across
    the lower device of the stack as the clock falls. Reverted.
 
-The row is still missed, at 1.42 V at tt and 1.43 V at ss, on nand1, its
-pre-driver and the inverter that drives gate2. The bench clock's 50 ps edge
-couples through nand1's clock pull-up into track_n, which dips below ground as
-the clock rises.
+The row is still missed on the schematic, at 1.42 V at tt and 1.43 V at ss.
+The clock generator's nand1, its pre-driver and the inverter that drives gate2
+are over, because the bench clock's 50 ps edge couples through nand1's clock
+pull-up into track_n, which dips below ground as the clock rises. At ss, M6 is
+over as well (1.425 V).
+
+With the core drawn and extracted, ``stress`` at ss gives 1.442 V. M4 of the n
+side is now the worst device, 1.442 V across drain and source with the 0.9 V
+input, where on the schematic it stayed below M6's 1.425 V. The extracted
+gate node carries 12.3 fF of wiring against the 10 fF estimate; whether that
+alone moves M4 was not traced. M6 moves from 1.425 V to 1.429 V, and the clock
+generator's worst device from 1.430 V to 1.431 V.
 
 M4 at the end of track at ss
 ----------------------------
@@ -103,3 +114,107 @@ The clock generator's bench first solved its operating point at full supply
 and settled in a false state with hold_n near 1.0 V. It now ramps the supply
 with the clock held high, which is also how the cell powers up, and starts
 measuring 1.5 ns in.
+
+Comparator load that drifts through hold
+----------------------------------------
+
+The first bench load was a static differential pair with diode loads. At a
+large held difference its off-side drain crept through hold, and its Cgd moved
+the floating top plate. ``sfdr_fine`` at tt read 78.9 dBc late in hold and
+81.6 dBc early, against 92.8 dBc with no load at all. The fixture now loads
+each top plate with the input device of a clocked comparator. Its drains are
+reset to the comparator's own 1.2 V until it fires at 0.46 of the period, and
+the held value is read at 0.45 of the period, just before it fires. With it,
+``sfdr_fine`` gives 95.0 dBc and ``sfdr_fast`` 82.9 dBc at tt on the
+schematic. The figures are in ``runs.rst``.
+
+Start states with the clock low first
+-------------------------------------
+
+``start_states`` first gave a spread of 1.36 dB at ff with the clocked
+comparator. With clk low at the start, the sampling edges move by half a
+period while the comparator's fire clock did not, so the comparator fired
+late in track, just before each sample. The bench now moves the fire clock
+with the sampling edge, and the spread at ff fell to 0.19 dB.
+
+Fast-mode held value drifting in hold
+-------------------------------------
+
+The drift that the first review found (fast-mode SFDR falling from 79.3 to
+73.8 dBc between reads at 0.15 and 0.45 of the period, with no load, at tt)
+was traced to the disabled units. In fast mode their bottom plates are tied to
+the held node through the transmission gates, and each bottom plate has its
+own capacitance to ac ground and its own off bottom switch. The runs, each a
+copy of ``sfdr_fast`` (``runs.rst``):
+
+1. The first cell with no load, with its 3 fF wire estimates on the bottom
+   plates, gave 79.3 and 73.8 dBc. Without the bank's estimates it gave 91.6
+   and 83.6 dBc. Without the driver's or the core's estimates it barely moved.
+2. The schematic without wire estimates gave 85.5 and 84.6 dBc. With the
+   disabled units' bottom switches held harder off (gate at -0.4 V, an
+   experiment only) the late read no longer fell, so the rest of the drift on
+   the schematic is the leakage of those switches through the transmission
+   gates.
+3. On the extracted core at ss, where each disabled bottom plate carries about
+   8 fF of wiring, SFDR is 65.1 dBc early and 60.4 dBc late. Without the
+   wiring capacitance of the three disabled bottom plates it is 73.0 and
+   70.4 dBc. Wider transmission gates (4 um, an experiment only) gave 58.5
+   and 55.6 dBc. Why the wider gates are worse was not traced.
+
+The bottom plates' capacitance charges through the transmission gates, whose
+resistance depends on the signal, and keeps exchanging charge with the top
+plate in hold. It costs fast-mode SFDR on the extracted core, which still
+meets its row at every corner. Feedthrough of the input across the open switch
+is not the cause on the schematic (-104 dB in fast mode).
+
+Accuracy of the extracted fast-mode SFDR
+----------------------------------------
+
+On the extracted core ``start_states`` first gave a spread of 1.05 dB at tt
+against its 1 dB bound, with the clock-low start 1.05 dB under the other
+three. ``sfdr_fast`` at tt moved from 69.3 to 68.4 dBc between
+``reltol=1e-4`` and ``1e-5``, and at ``1e-5`` the clock-high and clock-low
+records agree within 0.01 dB. The spread was integration error, which at
+about -69 dBc is no longer small against the spurs. The fixture now sets
+``reltol=1e-5``, which doubles the run time of ``sfdr_fast`` (41 to 83 s at
+tt).
+
+Kit LVS and the drawn blocks
+----------------------------
+
+The kit's KLayout LVS reader skips subcircuit calls, so the schematic came out
+empty. ``make layout`` writes the netlist that it compares through
+``layout/lvs_netlist.py``, which turns the sg13_lv and cap_cmim calls into M
+and C lines. The kit's ptap1 and ntap1 PCells carry a label that this LVS
+extracts as a tap device, which split the bulks from vdd and vss, so the ties
+are drawn as plain shapes. The kit's LVS also exits with 0 on a mismatch, so
+``make layout`` reads its verdict from the log.
+
+The first assembly failed DRC on CntB.a1, CntB.b2 and M1.c1 at the ring's
+corners, where the contacts of the rows and of the sides overlapped. The
+sides' contacts now stop short of the corners.
+
+Magic's extraction matched the four alike units but could not tell their
+bottom plates apart, so three of them came out unnamed and the benches that
+probe them failed. The bottom plates carry labels (xbank_b0 to xbank_b3) on
+their Metal5 pads in the top cell.
+
+The n-well on CB's top plate
+----------------------------
+
+The n-well of M2, M5 and M7 is tied to CB's top plate (ct). Its junction to
+the substrate is in neither the sg13_lv models nor the kit's extraction, so no
+simulation here sees it. By hand it is about 6 fF in track (16.8 um2 of well
+with 18.1 um of edge). As ct rises by the input in track, the junction takes
+its charge from CB, and the gate-source voltage falls by about the junction
+over CB times the input, about 4 mV at ss. ``vgs_spread`` has more than 30 mV
+of margin at every corner on the extracted core.
+
+The clock generator's fault is not caught
+-----------------------------------------
+
+The planned fault takes nand2's feedback from d1a, one inverter after phi1,
+instead of the end of the delay chain. ``noc`` at ff then gives 106 ps from
+phi1 falling to phi2 rising, against 132 ps without the slip, which still
+meets the 100 ps bound. The design is not changed to make the slip visible,
+so the fault stays in as a listed miss in ``signoff/pending``.

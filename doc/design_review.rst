@@ -96,3 +96,87 @@ listed in ``runs.rst`` with their commands.
      - ``sfdr_fine`` was timed first, and the benches save only the nodes
        they need.
      - The run times at tt in ``runs.rst``.
+   * - DR11
+     - ``boost``, ``sfdr_fast``, ``stress`` and ``start_states`` reached their
+       operating point only through ngspice's transient fallback, which can
+       leave the clock generator's latch between states.
+     - risk
+     - Every transient bench ramps vdd from 0 V in 1 ns with every capacitor
+       empty (``uic``) and clk high, as the cell powers up, so no operating
+       point is solved. ``noise`` keeps its operating point with nodesets on
+       the boosted nodes.
+     - ``signoff run`` in CI prints no fallback note.
+   * - DR12
+     - M6 of both sides also passes 1.40 V at ss (1.425 V for about 150 ps at
+       each start of track), because CB's bottom plate dips to about -0.1 V
+       before M8 conducts.
+     - blocking
+     - The design notes and the open item now name M6 as well as the clock
+       generator. ``stress`` prints the worst device of each block. The
+       redesign waits until the rest of the specification is built.
+     - ``stress`` at every corner, and the overstress entry in
+       ``signoff/pending``.
+   * - DR13
+     - The static comparator pair of the first fixture let its off-side drain
+       creep through hold, and its Cgd moved the floating top plate, a cubic
+       term in the held value.
+     - risk
+     - The load is the input pair of a clocked comparator, reset to its own
+       supply until it fires at 0.46 of the period. The held value is read at
+       0.45 of the period.
+     - ``sfdr_fine`` and ``sfdr_fast`` print ``sfdr_early_dbc`` (read at 0.15
+       of the period). The figures before and after are in ``runs.rst``.
+   * - DR14
+     - Fast-mode SFDR fell by several dB between an early and a late read in
+       hold, with no load on the cell.
+     - minor
+     - Traced to the disabled units. Their bottom plates are tied to the held
+       node through the transmission gates, and charge keeps moving between
+       the plates' parasitic capacitance and the top plate through hold. See
+       the design notes.
+     - ``feedthrough`` prints the hold-mode feedthrough in both modes.
+   * - DR15
+     - Held-out cases (other tones, read instants, a crossing) were checked
+       outside the project.
+     - information
+     - None.
+     - The crossing runs in ``runs.rst``.
+   * - DR16
+     - Once the core is extracted, probes that reach it through the top cell
+       (``xdut.xp.xboot.mid``) and the bank's instance parameters no longer
+       exist.
+     - blocking
+     - ``noise``, ``stress`` and ``start_states`` instance the two cores and
+       the clock generator at their own top level. ``noise`` takes the held
+       capacitance from the admittance of the held nodes in hold. The four
+       bottom plates carry labels in the layout, because the extraction
+       cannot tell the alike units apart and would leave them unnamed.
+     - Every bench of ``signoff/peptrack.toml`` runs on the extracted core in
+       CI.
+   * - DR17
+     - A model fitted to the replica in ``boost`` would not follow a slip in
+       the drawn switch.
+     - blocking for the model's fault
+     - The model takes Ron from the core itself.
+     - Open with the model in ``signoff/pending``.
+   * - DR18
+     - A fault on overstress cannot count while that row fails, and a short
+       of M4 crashes the stress bench.
+     - risk
+     - The circuit fault is CB at half its area in both views, caught by
+       ``vgs_spread``. M4 at M3's width waits for overstress.
+     - ``signoff run`` faults check, fault ``cb_half_area``.
+   * - DR19
+     - A fault's copy carries the clean GDS, and ``make layout`` stops at its
+       own LVS when the ties are removed.
+     - risk
+     - The faults' build is ``make gds``, the layout script alone. The ties
+       fault runs ``layout/rules.py`` and must say LU.b.
+     - ``signoff run`` faults check, faults ``cb_half_area`` and
+       ``no_substrate_ties``.
+   * - DR20
+     - A noisy model compared with silent transistors would pass or fail by
+       the seed.
+     - risk
+     - The agreement run leaves the model's kT/C noise out.
+     - Open with the model in ``signoff/pending``.

@@ -87,3 +87,140 @@ sides:
 Every other device was flagged between 1 and 15 times, at iteration trial points.
 The specification's row counts VGS, VGD and VDS. The boosted gate's oxide is
 screened by the inversion layer in track, which the datasheet states.
+
+Comparator load before and after (DR13)
+---------------------------------------
+
+``sfdr_fine`` and ``sfdr_fast`` at tt on the schematic of the landed blocks
+without wire estimates, with ``reltol=1e-4``, in three copies of each deck
+that differ only in the load: the first fixture's static pair, the clocked
+comparator of the present fixture, and no load at all. The held values were
+read with ``python3 -m measure sfdr RAW --skip 4 --points 128 --bin B --read
+R`` at 0.15 and 0.45 of the period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - fine, read at 0.15
+     - fine, read at 0.45
+     - fast, read at 0.15
+     - fast, read at 0.45
+   * - static pair (before)
+     - 81.6 dBc
+     - 78.9 dBc
+     - 72.8 dBc
+     - 69.4 dBc
+   * - clocked comparator (after)
+     - 95.6 dBc
+     - 95.0 dBc
+     - 85.6 dBc
+     - 82.9 dBc
+   * - none
+     - 93.6 dBc
+     - 92.8 dBc
+     - 85.5 dBc
+     - 84.6 dBc
+
+The landed cell, with its wire estimates and the static pair, gave 79.0 dBc
+in fine mode and 70.2 dBc in fast mode in CI.
+
+Hold drift in fast mode (DR14)
+------------------------------
+
+Copies of ``sfdr_fast``, read at 0.15 and 0.45 of the period as above
+(``reltol=1e-4``). The first three rows are at tt on the schematic with no
+load. The last three are at ss on the extracted core with the clocked
+comparator, which without the comparator gave 65.2 and 60.2 dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - read at 0.15
+     - read at 0.45
+   * - landed cell with its wire estimates
+     - 79.3 dBc
+     - 73.8 dBc
+   * - the same without the bank's bottom-plate estimates
+     - 91.6 dBc
+     - 83.6 dBc
+   * - schematic without estimates, disabled bottom switches' gates at -0.4 V
+     - 85.6 dBc
+     - 87.2 dBc
+   * - extracted core
+     - 65.1 dBc
+     - 60.4 dBc
+   * - extracted core without the disabled bottom plates' wiring capacitance
+     - 73.0 dBc
+     - 70.4 dBc
+   * - extracted core with 4 um transmission gates
+     - 58.5 dBc
+     - 55.6 dBc
+
+The schematic without estimates and with the bottom switches as drawn gave
+85.5 and 84.6 dBc.
+
+Hold-mode feedthrough
+---------------------
+
+``signoff sim signoff/peptrack.toml feedthrough`` with ``reltol=1e-4``: on the
+schematic at tt, -104.5 dB in fast mode and -115.7 dB in fine mode. On the
+extracted core, -41.6, -42.2 and -40.9 dB in fast mode and -51.7, -52.5 and
+-50.8 dB in fine mode at tt, ss and ff. The extraction puts 2.7 fF between
+vin and top, mostly between the switch's alternate Metal1 strips, and in fast
+mode that is about 1% of the held capacitance.
+
+Integration tolerance on the extracted core
+-------------------------------------------
+
+A copy of ``sfdr_fast`` at tt on the extracted core, run by ngspice alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - SFDR, clk high first
+     - SFDR, clk low first
+     - run time
+   * - 1e-4
+     - 69.3 dBc
+     - 68.3 dBc
+     - 41 s
+   * - 1e-5
+     - 68.4 dBc
+     - 68.4 dBc
+     - 83 s
+   * - 1e-6
+     - 68.3 dBc
+     - not run
+     - 160 s
+
+Extracted capacitance
+---------------------
+
+``make layout`` prints the wiring capacitance that Magic extracts on the
+critical nets, against the wire estimates that the schematic carried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted
+     - schematic estimate
+   * - gate
+     - 12.3 fF
+     - 10 fF
+   * - ct (CB's top plate)
+     - 6.5 fF
+     - 5 fF
+   * - cb (CB's bottom plate)
+     - 12.0 fF
+     - 10 fF
+   * - top (held node)
+     - 18.9 fF
+     - 10 fF
+
+The top plate's figure includes 1.8 fF from each unit's plate to the
+substrate, which the schematic's estimate left out. The drawn core is 3245
+um2 (``signoff run signoff/peptrack_core.toml``).
