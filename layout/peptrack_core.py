@@ -203,6 +203,16 @@ def draw_bank(layout, cell, x, y):
     for lv in ('Via1', 'Via2', 'Via3', 'Via4'):
         qvia(3, lv, 0.0, 0.0, 2, 2)
     box('TopVia1', -0.21, -0.21, 0.21, 0.21)
+
+    # Metal4 shield on the held node under the units. A disabled unit's bottom plate
+    # then couples to the top plate instead of to ground, which it would otherwise
+    # charge through its transmission gate, and fast-mode SFDR drops by about 10 dB.
+    shield = pya.Region(pya.DBox(cx - 16.0, cy - 16.0, cx + 16.0, cy + 16.0).to_itype(layout.dbu))
+    for q, (u, v) in plates.items():
+        sx, sy = QS[q]
+        hole = pya.DBox(cx + sx * u - 0.85, cy + sy * v - 0.85, cx + sx * u + 0.85, cy + sy * v + 0.85)
+        shield -= pya.Region(hole.to_itype(layout.dbu))
+    cell.shapes(li['Metal4']).insert(shield)
     box('Metal1', -0.35, -0.80, 0.35, 0.80)
 
 
@@ -588,12 +598,12 @@ def draw_core(layout, cell):
         _, x1, y1, x2, y2 = terminal(bank, name)
         rect(METAL2, x1, edge, x2, y1 + 0.5)
 
-    # both vdd terminals on one Metal4 line
+    # both vdd terminals on one Metal4 line outside the ring, clear of the bank's shield
     _, dx1, _, dx2, _ = terminal(driver, "vdd")
     _, bx1, _, bx2, _ = terminal(bank, "vdd")
-    rect(METAL4, (dx1 + dx2) / 2 - 0.3, 4.7, (bx1 + bx2) / 2 + 0.3, 5.3)
-    stack((dx1 + dx2) / 2, 5.0, METAL3, METAL4)
-    stack((bx1 + bx2) / 2, 5.0, METAL2, METAL4)
+    rect(METAL4, (dx1 + dx2) / 2 - 0.3, edge + 0.1, (bx1 + bx2) / 2 + 0.3, edge + 0.7)
+    stack((dx1 + dx2) / 2, edge + 0.4, METAL3, METAL4)
+    stack((bx1 + bx2) / 2, edge + 0.4, METAL2, METAL4)
 
     # substrate ring, joined to both vss terminals
     left, bottom, right, top = -2.5, -2.5, 77.5, 36.5
