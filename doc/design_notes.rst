@@ -163,9 +163,19 @@ copy of ``sfdr_fast`` (``runs.rst``):
 
 The bottom plates' capacitance charges through the transmission gates, whose
 resistance depends on the signal, and keeps exchanging charge with the top
-plate in hold. It costs fast-mode SFDR on the extracted core, which still
-meets its row at every corner. Feedthrough of the input across the open switch
-is not the cause on the schematic (-104 dB in fast mode).
+plate in hold. Feedthrough of the input across the open switch is not the
+cause on the schematic (-104 dB in fast mode).
+
+The first drawn bank gave 60.4 dBc in fast mode at ss (``reltol=1e-5``), and
+57.1 dBc at the crossing of ss with bcs passives, 1.1 dB above the row. Moving
+the three disabled bottom plates' wiring capacitance onto the top plate in a
+copy of the extracted netlist gave 71.0 dBc at ss. The bank now has a Metal4
+shield on the held node under the four units, with holes for the bottom
+plates' via stacks, so that each bottom plate's Metal5 faces the top plate
+rather than the substrate. With it, ``sfdr_fast`` gives 65.9 dBc at ss (71.0
+dBc read early) and 62.9 dBc at that crossing. The shield adds about 90 fF of
+wiring to the top plate, most of it to the bottom plates. That is part of the
+sampled capacitance in fine mode and moves with the top plate in fast mode.
 
 Accuracy of the extracted fast-mode SFDR
 ----------------------------------------

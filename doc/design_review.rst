@@ -132,8 +132,10 @@ listed in ``runs.rst`` with their commands.
      - minor
      - Traced to the disabled units. Their bottom plates are tied to the held
        node through the transmission gates, and charge keeps moving between
-       the plates' parasitic capacitance and the top plate through hold. See
-       the design notes.
+       the plates' parasitic capacitance and the top plate through hold. The
+       drawn bank has a Metal4 shield on the held node under the units, so
+       that most of that capacitance is to the top plate. See the design
+       notes.
      - ``feedthrough`` prints the hold-mode feedthrough in both modes.
    * - DR15
      - Held-out cases (other tones, read instants, a crossing) were checked

@@ -218,9 +218,84 @@ critical nets, against the wire estimates that the schematic carried:
      - 12.0 fF
      - 10 fF
    * - top (held node)
-     - 18.9 fF
+     - 106.0 fF
      - 10 fF
 
-The top plate's figure includes 1.8 fF from each unit's plate to the
-substrate, which the schematic's estimate left out. The drawn core is 3245
-um2 (``signoff run signoff/peptrack_core.toml``).
+Before the bank's Metal4 shield was drawn, the top plate carried 18.9 fF,
+1.8 fF of it from each unit's plate to the substrate. The shield adds about
+64 fF to the four bottom plates, 23 fF to vss and 15 fF to the bank's Metal3
+lines. The drawn core is 3245 um2 (``signoff run
+signoff/peptrack_core.toml``).
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges, with ``signoff sim signoff/crossings/peptrack_crossings.toml
+BENCH`` (all four corners of that file), on the extracted core with the shield
+and on the clock generator's schematic, with ``reltol=1e-5`` in the fixture.
+The corners are ss at 1.32 V and -40 C (wcs passives), ff at 1.08 V and 85 C
+(bcs passives), ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and
+85 C with wcs passives. ``boost``, ``noc`` and ``track`` cover the driver, the
+clock generator and the bank in both modes, and ``sfdr_fine`` and ``sfdr_fast``
+the switch in both modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.32 V
+     - ff, 1.08 V
+     - ss, bcs
+     - ff, wcs
+     - limit
+   * - ``noc`` gap_fall_ps
+     - 182
+     - 183
+     - 295
+     - 135
+     - 100 to 400
+   * - ``noc`` gap_rise_ps
+     - 227
+     - 235
+     - 382
+     - 168
+     - 100 to 400
+   * - ``boost`` vgs_spread_mv
+     - 38.8
+     - 56.8
+     - 63.0
+     - 57.6
+     - at most 100
+   * - ``track`` held_error_mv, fine mode
+     - 3.9
+     - 4.8
+     - 5.0
+     - 3.6
+     - at most 10
+   * - ``track`` fast_held_error_mv (gain 0.970 to 0.974)
+     - 15.9
+     - 18.6
+     - 17.9
+     - 16.0
+     - no row
+   * - ``sfdr_fine`` sfdr_dbc
+     - 101.7
+     - 95.6
+     - 92.7
+     - 93.7
+     - at least 66
+   * - ``sfdr_fast`` sfdr_dbc
+     - 85.1
+     - 72.7
+     - 62.9
+     - 78.1
+     - at least 56
+
+No block stopped working and no row was missed. The crossing of ss with bcs
+passives is the weakest case of both modes. Before the bank's shield was
+drawn it gave 57.1 dBc in fast mode, and the shield was drawn for it (see the
+design notes). The noc figures are from the clock generator's own bench, which
+keeps ngspice's default tolerance. The same benches on the schematic, before
+the core was drawn and with ``reltol=1e-4``, gave at least 65.5 dBc in fast
+mode and 90.0 dBc in fine mode at these crossings.
