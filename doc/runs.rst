@@ -299,3 +299,12 @@ design notes). The noc figures are from the clock generator's own bench, which
 keeps ngspice's default tolerance. The same benches on the schematic, before
 the core was drawn and with ``reltol=1e-4``, gave at least 65.5 dBc in fast
 mode and 90.0 dBc in fine mode at these crossings.
+
+CI run time with the extracted core
+-----------------------------------
+
+The ``.ci/run`` on a clean clone of commit 96c237e, with the drawn core built
+from its script and ``reltol=1e-5``, took 13 min 2 s of wall time and 79 min
+of CPU time on 8 cores, the faults included. In that run the substrate-ties
+fault could not be judged, because ``layout/rules.py`` printed LU.b on the clean
+copy as well; its violation lines now say ``LU.b violated``.

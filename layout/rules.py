@@ -214,7 +214,7 @@ def main(arguments=None):
         print(count("LU.b", tie_gaps))
         for gap in tie_gaps:
             measured = "no substrate tie" if math.isinf(gap.value) else f"{gap.value:.3f} um from a substrate tie"
-            print(f"  N+ at ({gap.x:.3f}, {gap.y:.3f}) um: {measured}, limit {gap.limit:g} um")
+            print(f"  LU.b violated: N+ at ({gap.x:.3f}, {gap.y:.3f}) um: {measured}, limit {gap.limit:g} um")
 
     if spaces is not None:
         print(count("wide metal spacing", spaces))

@@ -100,7 +100,7 @@ def test_command_line(cases):
     failed = rules(cases / "lu_axis_21_tie_left.gds", "--top", "TOP")
     assert failed.returncode == 1
     assert failed.stdout.splitlines() == ["LU.b: 1 violation",
-                                          "  N+ at (22.000, 1.000) um: 21.000 um from a substrate tie, limit 20 um",
+                                          "  LU.b violated: N+ at (22.000, 1.000) um: 21.000 um from a substrate tie, limit 20 um",
                                           "wide metal spacing: 0 violations"]
 
     spacing = rules(cases / "m2_023.gds", "--rule", "spacing")

@@ -29,50 +29,68 @@ comparator. The static pin spd selects fine mode (1.0 pF per side, 40 MS/s) or f
 
 ## Results
 
-All figures are on the schematic (no block is drawn yet), from `signoff run signoff/peptrack.toml`
-at tt (1.20 V, 27 C), ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives) on
-2026-12-24. Mismatch rows run fixed seeds at tt. `build/signoff/peptrack/spec/values.csv` holds
-every value of a run.
+The core (peptrack_core: bootstrap driver, switch and bank) is drawn by `layout/peptrack_core.py`,
+clean in the kit's KLayout DRC, matched in the kit's KLayout LVS and in signoff's Magic and netgen
+LVS, and every bench of the whole cell simulates its Magic extraction with the clock generator on
+its schematic. The figures are from the `.ci/run` of 2026-12-24 on a clean clone of commit 96c237e
+(`signoff run` on `signoff/peptrack.toml` and `signoff/peptrack_core.toml`), at tt (1.20 V, 27 C),
+ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives). Mismatch rows run fixed
+seeds at tt. `build/signoff/peptrack/spec/values.csv` holds every value of a run. "Extracted core"
+means the drawn core extracted, with the clock generator's schematic.
 
-| row | limit | tt | ss | ff |
-|---|---|---|---|---|
-| held error from power-up, fine mode | at most 10 mV | 2.26 mV | 2.35 mV | 2.07 mV |
-| gate-source spread, 0.35 to 0.85 V | at most 100 mV | 52.5 mV | 77.5 mV | 74.6 mV |
-| SFDR fine mode, 19.0625 MHz | at least 66 dBc | 79.0 dBc | 84.4 dBc | 74.6 dBc |
-| SFDR fast mode, 71.25 MHz | at least 56 dBc | 70.2 dBc | 65.3 dBc | 64.9 dBc |
-| sampled differential noise at 85 C (estimate) | at most 110 uV | 99.7 uV | 94.5 uV | 104.8 uV |
-| supply ripple rejection, fine mode, 10 samples | at least 40 dB | 52.1 to 54.5 dB | | |
-| supply ripple rejection, fast mode, 10 samples | at least 40 dB | 51.9 to 54.9 dB | | |
-| differential pedestal, 3 sigma of 30 samples | within 2 mV | -0.28 to 0.40 mV | | |
-| largest device voltage at 1.32 V | at most 1.40 V | 1.42 V | 1.43 V | 1.42 V |
-| power, fine mode | at most 200 uW | 22.3 uW | | |
-| power, fast mode | at most 600 uW | 88.8 uW | | |
-| clock gap, phi1 falling to phi2 rising | 100 to 400 ps | 185 ps | 303 ps | 132 ps |
-| clock gap, phi2 falling to phi1 rising | 100 to 400 ps | 237 ps | 385 ps | 167 ps |
-| fast-mode SFDR spread over four start states | at most 1 dB | 0.10 dB | 0.06 dB | 0.14 dB |
+| row | limit | tt | ss | ff | view |
+|---|---|---|---|---|---|
+| held error from power-up, fine mode | at most 10 mV | 4.29 mV | 4.20 mV | 4.29 mV | extracted core |
+| gate-source spread, 0.35 to 0.85 V, whole cell | at most 100 mV | 46.1 mV | 52.1 mV | 66.0 mV | extracted core |
+| gate-source spread, core alone | at most 100 mV | 44.7 mV | 45.9 mV | 65.7 mV | extracted core |
+| SFDR fine mode, 19.0625 MHz | at least 66 dBc | 100.1 dBc | 95.2 dBc | 91.7 dBc | extracted core |
+| SFDR fast mode, 71.25 MHz | at least 56 dBc | 74.8 dBc | 65.9 dBc | 76.8 dBc | extracted core |
+| sampled differential noise at 85 C (estimate) | at most 110 uV | 96.1 uV | 89.4 uV | 100.6 uV | extracted core |
+| supply ripple rejection, fine mode, 10 samples | at least 40 dB | 55.1 to 56.7 dB | | | extracted core |
+| supply ripple rejection, fast mode, 10 samples | at least 40 dB | 55.2 to 56.8 dB | | | extracted core |
+| differential pedestal, 3 sigma of 30 samples | within 2 mV | -0.16 to 0.17 mV | | | extracted core |
+| largest device voltage at 1.32 V | at most 1.40 V | 1.424 V | 1.442 V | 1.415 V | extracted core |
+| power, fine mode | at most 200 uW | 21.5 uW | | | extracted core |
+| power, fast mode | at most 600 uW | 85.8 uW | | | extracted core |
+| clock gap, phi1 falling to phi2 rising | 100 to 400 ps | 185 ps | 303 ps | 132 ps | schematic |
+| clock gap, phi2 falling to phi1 rising | 100 to 400 ps | 237 ps | 385 ps | 167 ps | schematic |
+| fast-mode SFDR spread over four start states | at most 1 dB | 0.14 dB | 0.04 dB | 0.13 dB | extracted core |
+| disabled bottom plates, lowest voltage | at least -0.1 V | 0.30 V | 0.31 V | 0.30 V | extracted core |
+| hold-mode feedthrough, fast mode | at most -40 dB | -42.4 dB | -43.0 dB | -41.8 dB | extracted core |
+| hold-mode feedthrough, fine mode | at most -40 dB | -52.4 dB | -53.1 dB | -51.6 dB | extracted core |
 
-The last three rows are the project's own, for the clock generator and the disabled bottom
-plates. The largest device voltage is not met yet, and the extracted core, the behavioural model and
-its agreement are not built. `signoff/pending` lists every open item with its reason. Supply
-ripple with the 71.25 MHz tone (fast mode) gives sidebands 33.7 to 34.4 dB below the ripple,
-because the ripple moves the sampling instant. The gain from input to held value is 0.995 in
-fine mode, which SFDR does not see. From power-up in fast mode (`signoff sim signoff/peptrack.toml
-track --corner tt`) the cell holds with a gain of 0.976 and 0.06 mV offset, so its held error of
-12.1 mV is the switch's gate charge on the smaller bank, a linear gain error.
+The last six rows are the project's own: the clock generator's gaps, the disabled bottom plates,
+and the hold-mode feedthrough, whose -40 dB keeps a full-scale input step in hold within the 1% of
+full scale that the function rows allow. The largest device voltage is not met, and the
+behavioural model and its agreement are not built. `signoff/pending` lists every open item with
+its reason. The sampled noise is an estimate from .noise and kT/C, not a transient noise run.
+
+The fine-mode SFDR stretch row (72 dBc) is met at every corner. Supply ripple with the
+71.25 MHz tone in fast mode gives sidebands 33.7 to 34.4 dB below the ripple, because the ripple
+moves the sampling instant. The held value read at 0.15 of the period instead of 0.45 gives 71.0
+dBc in fast mode at ss, because charge keeps moving from the disabled units' bottom plates in hold
+(`doc/design_notes.rst`). The extracted core puts 12.3 fF of wiring on the switch's gate node and
+106 fF on the held node, most of it from a Metal4 shield under the bank (`doc/runs.rst`). The
+crossings of the specification's ranges are recorded in `doc/runs.rst`; the weakest is fast mode at
+ss with bcs passives, 62.9 dBc. Three planted faults are listed in the configurations: the
+bootstrap capacitor at half its area and the substrate ties left out are caught, and the clock
+generator's early feedback is not (106 ps at ff, above the 100 ps bound), a listed miss.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest. `signoff` judges the design, and only
-its last line SIGNOFF PASS means signed off.
+The project needs `signoff`, the sign-off command of this machine, with ngspice, KLayout, Magic,
+netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest and the klayout
+module. `signoff` judges the design, and only its last line SIGNOFF PASS means signed off.
 
 ```
 make sim CORNER=tt MODE=fine     # SFDR and pedestal of one corner (MODE=fast for fast mode)
-make test                        # measurement tests, signoff run on every configuration, open items
+make layout                      # core GDS, kit DRC and LVS, Magic extraction, own LU.b and spacing check
+make test                        # unit tests, layout, signoff run on every configuration, open items
 ```
 
-`make psr MODE=fast` prints the ripple rejection, and `make noc CORNER=ss` the clock gaps.
-`make layout`, `make model` and `make spectra` stop with a message until those parts exist.
+`make psr MODE=fast` prints the ripple rejection, and `make noc CORNER=ss` the clock gaps. `make gds`
+runs the layout script alone. `make model` and `make spectra` stop with a message until those
+parts exist.
 
 ## Files
 
@@ -81,6 +99,7 @@ make test                        # measurement tests, signoff run on every confi
 | cells/ | the blocks as hand-written SPICE, one a file |
 | benches/ | ngspice decks, one a bench, with the shared source, clock and load in fixture.spice |
 | measure/ | raw-file reader, coherent FFT and SFDR, held-value sampler, pedestal, stress scan |
-| tests/ | pytest tests of measure/, with their inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits and the open items |
+| layout/ | the core's layout script, the own LU.b and wide-metal check, LVS netlist and capacitance helpers |
+| tests/ | pytest tests of measure/ and layout/, with their inputs in tests/cases/, and the fault patches in tests/faults/ |
+| signoff/ | configurations, the locked limits, the open items, and the crossings run outside CI |
 | doc/ | design review, design notes and recorded runs |
