@@ -130,10 +130,9 @@ def block(device, blocks):
     An extracted cell is flat, so its devices sit directly under the cell's instance
     and keep their block only in the names of inner nets (xp.xboot_mid).
     """
-    places = [device.path] + [node.replace("_", ".", 1) for node in device.nodes.values()]
+    nets = [node.replace("_", ".", 1) for node in device.nodes.values()] if device.path.count(".") == 1 else []
     found = [name for name in blocks
-             if device.path.startswith(name + ".") or (device.path.count(".") == 1 and
-                                                       any(place.startswith(name + ".") for place in places[1:]))]
+             if device.path.startswith(name + ".") or any(net.startswith(name + ".") for net in nets)]
     return max(found, key=len, default="")
 
 
