@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := build/layout
 
-.PHONY: sim psr noc unit signoff pending test gds layout model spectra clean
+.PHONY: sim psr noc unit signoff pending test gds layout model spectra seeds clean
 
 sim:
 	signoff sim signoff/peptrack.toml sfdr_$(MODE) --corner $(CORNER)
@@ -45,9 +45,22 @@ layout: gds
 	python3 layout/capacitance.py build/extracted/peptrack_core.spice
 	python3 layout/rules.py $(LAYOUT)/peptrack_core.gds
 
-model spectra:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# fits the model at one corner and runs it against the transistors
+model: layout
+	signoff sim signoff/peptrack.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+MODEL_FITS := $(foreach corner,tt ss ff,build/signoff/model_$(corner)/spec/model/$(corner))
+
+spectra:
+	$(MAKE) model CORNER=tt
+	$(MAKE) model CORNER=ss
+	$(MAKE) model CORNER=ff
+	python3 model/spectra.py $(MODEL_FITS)
+
+# the agreement record at ss with kT/C noise over ten seeds
+seeds:
+	$(MAKE) model CORNER=ss
+	python3 model/spectra.py --seeds 10 build/signoff/model_ss/spec/model/ss
 
 clean:
 	rm -rf build

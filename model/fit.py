@@ -1,0 +1,388 @@
+"""Fit the behavioural model's coefficients at one corner from simulations of the cell's blocks.
+
+Needs SIGNOFF_HEADER and SIGNOFF_NETLIST (the corner's models and the cells, with the drawn core
+extracted), so it runs inside a command bench or under `signoff sim`.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import clocked  # noqa: E402
+from measure.raw import MeasureError, read  # noqa: E402
+
+VCM = 0.6
+RSOURCE = 25.0
+LEVELS = (0.35, 0.475, 0.6, 0.725, 0.85)
+RON_LEVELS = (0.35, 0.6, 0.85)
+SETTLE = 4
+STEP = 0.01
+HOLD_STEP = 0.1
+EDGE = 50e-12
+BOLTZMANN = 1.380649e-23
+
+FINE = {"name": "fine", "period": 25e-9, "speed": 0, "slope": 2 * np.pi * 61 / 128 / 25e-9 * 0.25}
+FAST = {"name": "fast", "period": 6.25e-9, "speed": 1, "slope": None}
+
+
+class Stimulus:
+    """Piecewise-linear source of the p side; the n side mirrors it about the common mode."""
+
+    def __init__(self, period):
+        self.period = period
+        self.points = [(0.0, VCM)]
+        self.cycles = []
+
+    @property
+    def start(self):
+        return len(self.cycles) * self.period
+
+    def jump(self, at, value, edge=EDGE):
+        self.points.append((at, self.points[-1][1]))
+        self.points.append((at + edge, value))
+
+    def level(self, value, kind="level"):
+        # the step in track sets the settling of the switch; it comes after the boost has settled
+        self.jump(self.start + 0.06 * self.period, value - STEP)
+        self.jump(self.start + 0.2 * self.period, value)
+        self.cycles.append((kind, value, 0.0))
+
+    def ramp(self, value, slope, before=2e-9, after=1e-9):
+        edge = self.start + self.period / 2 + EDGE / 2
+        self.jump(self.start + 0.06 * self.period, value - slope * before)
+        self.points.append((edge - before, value - slope * before))
+        self.points.append((edge + after, value + slope * after))
+        self.cycles.append(("ramp", value, slope))
+
+    def hold_step(self, value, step):
+        self.jump(self.start + 0.06 * self.period, value)
+        self.jump(self.start + 0.6 * self.period, value + step, edge=100e-12)
+        self.cycles.append(("hold_step", value, step))
+
+    def pwl(self, mirror=False):
+        words = [f"{time:.6e} {2 * VCM - value if mirror else value:.6f}" for time, value in self.points]
+        lines = ["+ " + " ".join(words[k:k + 4]) for k in range(0, len(words), 4)]
+        return "pwl(\n" + "\n".join(lines) + ")"
+
+
+def stimulus(mode):
+    """Levels and ramps, each measured once after a cycle at its own level and once after a cycle
+    at the mirrored level, as in a record near Nyquist, where each sample follows one of the
+    other sign. The held value keeps a small part of the step from the sample before."""
+    stim = Stimulus(mode["period"])
+    for _ in range(SETTLE):
+        stim.level(VCM, "settle")
+    for value in LEVELS:
+        other = 2 * VCM - value
+        stim.level(value, "first")
+        stim.level(value)
+        stim.level(other, "other")
+        stim.level(value, "alternate")
+        if mode["slope"]:
+            stim.level(other, "other")
+            stim.ramp(value, mode["slope"])
+            stim.level(other, "other")
+            stim.ramp(value, -mode["slope"])
+    stim.level(VCM, "steady")
+    stim.hold_step(VCM, HOLD_STEP)
+    stim.level(VCM, "steady")
+    stim.hold_step(VCM, -HOLD_STEP)
+    return stim
+
+
+def deck(mode, stim, header, netlist):
+    raw = f"fit_{mode['name']}.raw"
+    return f"""model fit, {mode['name']} mode: dc levels with a step in track, ramps through the edge, steps in hold
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/peptrack.spice
+.param period={mode['period']:.6e} speed={mode['speed']}
+
+vdd vdd 0 pwl(0 0 1n {{vdd}})
+vsp source_p 0 {stim.pwl()}
+vsn source_n 0 {stim.pwl(mirror=True)}
+.include {ROOT}/benches/fixture.spice
+xdut vinp vinn outp outn clk spd vdd 0 peptrack
+
+.save v(clk) v(source_p) v(source_n) v(vinp) v(vinn) v(outp) v(outn)
+.tran 0.1n {stim.start:.6e} uic
+
+.control
+run
+set filetype=binary
+write {raw} v(clk) v(source_p) v(source_n) v(vinp) v(vinn) v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def held_deck(header, netlist):
+    # magic names a drawn block's inner nets xboot_ct, the schematic xboot.ct
+    joiner = "_" if "xboot_ct" in Path(netlist).read_text() else "."
+    nodesets = []
+    for side in ("xp", "xn"):
+        nodesets.append(f".nodeset v(xdut.{side}.xboot{joiner}ct)={{vdd}} v(xdut.{side}.gate)={{vdd}} "
+                        f"v(xdut.{side}.xboot{joiner}cb)={VCM} v(xdut.{side}.xboot{joiner}g7)={VCM}")
+    nodesets = "\n".join(nodesets)
+    return f"""model fit: held capacitance of each mode from the admittance in hold
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/peptrack.spice
+.param period=25n speed=0
+
+vdd vdd 0 {{vdd}}
+vsp source_p 0 dc {VCM}
+vsn source_n 0 dc {VCM}
+.include {ROOT}/benches/fixture.spice
+xdut vinp vinn outp outn clk spd vdd 0 peptrack
+iheld outn outp dc 0 ac 1
+
+* the boosted nodes have no DC path in track
+{nodesets}
+
+
+
+
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+alter @vclk[pulse] = [ 0 $supply 1 50p 50p 1 2 ]
+ac lin 1 10meg 10meg
+let fine_pf = 2e12 / real(2 * pi * 10e6 * mag(v(outp) - v(outn)))
+print fine_pf
+alter vspd dc = $supply
+ac lin 1 10meg 10meg
+let fast_pf = 2e12 / real(2 * pi * 10e6 * mag(v(outp) - v(outn)))
+print fast_pf
+.endc
+.end
+"""
+
+
+def simulate(workdir, name, text):
+    path = workdir / name
+    path.write_text(text)
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name}, see {log}")
+    return log
+
+
+SIDES = (("source_p", "vinp", "outp", 1), ("source_n", "vinn", "outn", -1))
+EARLY = 0.15
+
+
+class Record:
+    def __init__(self, path, mode, stim):
+        self.plot = read(path)[0]
+        self.time = self.plot.scale
+        self.period = mode["period"]
+        self.stim = stim
+        self.edges = clocked.falling_edges(self.time, self.plot["clk"])
+        if len(self.edges) < len(stim.cycles):
+            raise MeasureError(f"{path}: {len(self.edges)} sampling edges for {len(stim.cycles)} cycles")
+
+    def at(self, node, time):
+        return float(np.interp(time, self.time, self.plot[node]))
+
+    def cycles(self, kind):
+        """(cycle, side's source, pin and output, side's level and slope) of every cycle of a kind"""
+        for number, (found, value, slope) in enumerate(self.stim.cycles):
+            if found == kind:
+                for source, pin, output, sign in SIDES:
+                    yield number, source, pin, output, VCM + sign * (value - VCM), sign * slope
+
+    def sample(self, number, source, output, read=EARLY):
+        edge = self.edges[number]
+        return self.at(source, edge), self.at(output, edge + read * self.period)
+
+    def lag(self, node, reference, start, stop):
+        """Area between a node's settled value and its step response, over the step"""
+        inside = (self.time >= start) & (self.time <= stop)
+        times = np.concatenate(([start], self.time[inside], [stop]))
+        values = np.interp(times, self.time, self.plot[node])
+        final = self.at(node, stop)
+        return np.trapezoid(final - values, times) - reference
+
+
+def pooled(points, degree):
+    levels, values = np.array(points).T
+    if len(set(np.round(levels, 6))) <= degree:
+        raise MeasureError(f"a degree {degree} fit needs more than {degree} levels")
+    return np.polyfit(levels - VCM, values, degree)[::-1]
+
+
+def polynomial(coefficients, level):
+    return sum(c * (level - VCM) ** k for k, c in enumerate(coefficients))
+
+
+def analyse(record, mode):
+    period = record.period
+    found = {}
+
+    # settled pedestal early in hold, and the drift to the read instant
+    steady = []
+    drift = []
+    for number, source, _, output, level, _ in record.cycles("level"):
+        source_value, early = record.sample(number, source, output)
+        _, late = record.sample(number, source, output, clocked.HOLD)
+        steady.append((source_value, early - source_value))
+        drift.append((late - early) / ((clocked.HOLD - EARLY) * period))
+    found["steady"] = pooled(steady, 3)
+    found["drift"] = float(np.mean(drift))
+
+    # memory of the step from the sample before: alternate against settled cycles; the pedestal
+    # then holds what the memory term leaves
+    steps, extra, alternate = [], [], []
+    for number, source, _, output, level, _ in record.cycles("alternate"):
+        source_value, early = record.sample(number, source, output)
+        before, _ = record.sample(number - 1, source, output)
+        alternate.append((source_value, early - source_value, source_value - before))
+        steps.append(source_value - before)
+        extra.append(early - source_value - polynomial(found["steady"], source_value))
+    steps, extra = np.array(steps), np.array(extra)
+    found["memory"] = float(np.dot(steps, extra) / np.dot(steps, steps))
+    found["pedestal"] = pooled([(value, error - found["memory"] * step) for value, error, step in alternate], 3)
+
+    # settling of the top plate to the step in track: area from the source to the pin and to the top
+    window = min(4e-9, 0.25 * period)
+    source_lag, switch_lag = [], []
+    for number, source, pin, output, level, _ in record.cycles("level"):
+        start = number * period + 0.2 * period
+        step = record.at(source, start + window) - record.at(source, start - 0.05 * period)
+        reference = record.lag(source, 0.0, start, start + window)
+        pin_lag = record.lag(pin, reference, start, start + window) / step
+        top_lag = record.lag(output, reference, start, start + window) / step
+        source_lag.append((level, pin_lag))
+        switch_lag.append((level, top_lag - pin_lag))
+    found["source_lag"] = source_lag
+    found["switch_lag"] = switch_lag
+
+    # hold-mode feedthrough against the settled value at the same level
+    feedthrough = []
+    for number, source, _, output, level, step in record.cycles("hold_step"):
+        _, stepped = record.sample(number, source, output, clocked.HOLD)
+        _, settled = record.sample(number - 1, source, output, clocked.HOLD)
+        feedthrough.append((stepped - settled) / step)
+    found["feedthrough"] = float(np.mean(feedthrough))
+    return found
+
+
+def sampling_delay(record, found, lag):
+    """Delay from clk's falling edge to the sample, from held values of ramps through the edge.
+
+    A ramp of slope s is held at u + (delay - lag) s + pedestal(u), and the input's move after the
+    sample reaches the held node through the feedthrough gain.
+    """
+    shifts = {}
+    for number, source, _, output, level, slope in record.cycles("ramp"):
+        edge = record.edges[number]
+        source_value, early = record.sample(number, source, output)
+        moved = record.at(source, edge + EARLY * record.period) - source_value
+        before, _ = record.sample(number - 1, source, output)
+        error = (early - source_value - polynomial(found["pedestal"], source_value)
+                 - found["memory"] * (source_value - before))
+        shift = (error - found["feedthrough"] * moved) / slope
+        for _ in range(2):
+            delay = shift + polynomial(lag, source_value)
+            shift = (error - found["feedthrough"] * (moved - slope * delay)) / slope
+        shifts.setdefault(round(level, 6), []).append(shift)
+    return [(level, float(np.mean(values)) + polynomial(lag, level)) for level, values in shifts.items()]
+
+
+def held_capacitance(log):
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("fine_pf", "fast_pf") and words[1] == "=":
+            found[words[0]] = float(words[2]) * 1e-12
+    if len(found) != 2:
+        raise MeasureError(f"{log}: the held capacitance of both modes is not printed")
+    return found["fine_pf"], found["fast_pf"]
+
+
+def fit(workdir, header, netlist, temperature, vdd, corner):
+    from concurrent.futures import ThreadPoolExecutor
+
+    stimuli = {mode["name"]: stimulus(mode) for mode in (FINE, FAST)}
+    jobs = [(f"fit_{mode['name']}.sp", deck(mode, stimuli[mode["name"]], header, netlist)) for mode in (FINE, FAST)]
+    jobs.append(("fit_held.sp", held_deck(header, netlist)))
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        logs = list(pool.map(lambda job: simulate(workdir, *job), jobs))
+    cfine, cfast = held_capacitance(logs[2])
+
+    fine = analyse(Record(workdir / "fit_fine.raw", FINE, stimuli["fine"]), FINE)
+    fast = analyse(Record(workdir / "fit_fast.raw", FAST, stimuli["fast"]), FAST)
+
+    # on-resistance from the switch's settling at three inputs, exactly through them
+    switch = [(level, lag) for level, lag in fine["switch_lag"] if round(level, 6) in RON_LEVELS]
+    ron = pooled([(level, lag / cfine) for level, lag in switch], 2)
+    cin = float(np.mean([lag for _, lag in fine["source_lag"]])) / RSOURCE - cfine
+    lag = [RSOURCE * (cin + cfine) + ron[0] * cfine] + [c * cfine for c in ron[1:]]
+
+    record = Record(workdir / "fit_fine.raw", FINE, stimuli["fine"])
+    delay = pooled(sampling_delay(record, fine, lag), 2)
+
+    # the pedestal is read early in hold; the model applies it at the sample and drifts from there
+    for found, mode in ((fine, FINE), (fast, FAST)):
+        found["pedestal"][0] -= found["drift"] * (EARLY * mode["period"] - delay[0])
+
+    params = {
+        "corner": corner, "vdd": vdd, "temperature": temperature, "rsource": RSOURCE, "vcm": VCM,
+        "cfine": cfine, "cfast": cfast, "cin": cin,
+        "ron": list(ron), "delay": list(delay),
+        "pedestal_fine": list(fine["pedestal"]), "pedestal_fast": list(fast["pedestal"]),
+        "memory_fine": fine["memory"], "memory_fast": fast["memory"],
+        "feedthrough_fine": fine["feedthrough"], "feedthrough_fast": fast["feedthrough"],
+        "drift_fine": fine["drift"], "drift_fast": fast["drift"],
+    }
+    checks = {
+        "fine_lag": fine["switch_lag"], "fast_lag": fast["switch_lag"],
+        "fine_source_lag": fine["source_lag"], "fast_source_lag": fast["source_lag"],
+    }
+    return params, checks
+
+
+def write(params, path):
+    """JSON for the scripts and a macro of parameter overrides for the model's benches"""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.with_suffix(".json").write_text(json.dumps(params, indent=1) + "\n")
+    overrides = [f".vdd({params['vdd']:.6g})", f".temperature({params['temperature']:.6g})",
+                 f".rsource({params['rsource']:.6g})", f".vcm({params['vcm']:.6g})"]
+    for name in ("cfine", "cfast", "cin", "memory_fine", "memory_fast", "feedthrough_fine",
+                 "feedthrough_fast", "drift_fine", "drift_fast"):
+        overrides.append(f".{name}({params[name]:.9g})")
+    for name in ("ron", "delay", "pedestal_fine", "pedestal_fast"):
+        for k, value in enumerate(params[name]):
+            overrides.append(f".{name}{k}({value:.9g})")
+    path.with_suffix(".svh").write_text(
+        f"// generated by model/fit.py at {params['corner']}\n"
+        f"`define PEPTRACK_FIT {', '.join(overrides)}\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--out", help="parameter file, without suffix (default: DIR/peptrack_fit)")
+    args = parser.parse_args()
+    workdir = Path(args.dir).resolve()
+    params, checks = fit(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                         float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
+                         os.environ.get("SIGNOFF_CORNER", "unknown"))
+    write(params, args.out or workdir / "peptrack_fit")
+    (workdir / "fit_checks.json").write_text(json.dumps(checks, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()
