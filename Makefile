@@ -1,10 +1,11 @@
 CORNER ?= tt
 MODE ?= fine
+RUN ?= build/signoff/peptrack
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := build/layout
 
-.PHONY: sim psr noc unit signoff pending test gds layout model spectra clean
+.PHONY: sim psr noc unit signoff pending test gds layout plots model spectra clean
 
 sim:
 	signoff sim signoff/peptrack.toml sfdr_$(MODE) --corner $(CORNER)
@@ -44,6 +45,9 @@ layout: gds
 	signoff extract signoff/peptrack_core.toml peptrack_core
 	python3 layout/capacitance.py build/extracted/peptrack_core.spice
 	python3 layout/rules.py $(LAYOUT)/peptrack_core.gds
+
+plots: gds
+	python3 doc/plots.py $(RUN)
 
 model spectra:
 	@echo "make $@: not built yet, see signoff/pending" >&2

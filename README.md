@@ -29,6 +29,8 @@ comparator. The static pin spd selects fine mode (1.0 pF per side, 40 MS/s) or f
 
 ## Results
 
+The datasheet, with its curves, is [doc/datasheet.rst](doc/datasheet.rst).
+
 The core (peptrack_core: bootstrap driver, switch and bank) is drawn by `layout/peptrack_core.py`,
 clean in the kit's KLayout DRC, matched in the kit's KLayout LVS and in signoff's Magic and netgen
 LVS, and every bench of the whole cell simulates its Magic extraction with the clock generator on
