@@ -137,14 +137,15 @@ The falling edge of clk reaches phi1_n through at most three gates, because that
 path sets the sampling instant and its delay follows vdd. The benches drive clk
 from a pulse source with 50 ps edges behind 50 ohm. Their comparator is reset
 until 0.46 of the period after the sampling edge, and the held value is read at
-0.45, just before it fires. Every bench ramps vdd from empty capacitors with
-clk high, and the start_states bench also covers a start with clk low.
+0.45, just before it fires. The transient benches ramp vdd from empty
+capacitors with clk high, and the start_states bench also covers a start with
+clk low.
 
 Operating conditions and corners
 --------------------------------
 
 The supply range is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
-Every figure is given at three corners:
+Figures are given at three corners:
 
 .. list-table::
    :header-rows: 1
@@ -171,22 +172,24 @@ Every figure is given at three corners:
      - 85 C
      - bcs
 
-Rows with their own conditions say so: the noise row runs at 85 C at each
-corner, and the overstress row at 1.32 V at each corner. The mismatch rows run
-fixed seeds at tt.
+Two rows set their own conditions. The noise row runs at 85 C at each corner,
+and the overstress row at 1.32 V at each corner. The mismatch rows run fixed
+seeds at tt.
 
 Results
 -------
 
-Every figure in the tables below is from one run, called the CI run here: the
-``.ci/run`` of 2026-12-24 on a clean clone of commit 96c237e, which ran
-``signoff run`` on ``signoff/peptrack.toml`` and ``signoff/peptrack_core.toml``.
+Every figure in the two tables of rows below is from one run, called the CI run
+here. It is the ``.ci/run`` of 2026-12-24 on a clean clone of commit 96c237e,
+which ran ``signoff run`` on ``signoff/peptrack.toml`` and
+``signoff/peptrack_core.toml``.
 The commits after it up to afc6bc7 change no cell, bench, layout script or
 limit. The view is the netlist that the figure was simulated on:
 
 - extracted core: the drawn peptrack_core as Magic extracts it, with the clock
   generator on its schematic. Every bench of the whole cell uses this view.
-- schematic: the hand-written SPICE, with junction areas and wire estimates.
+- schematic: the hand-written SPICE, with junction areas and estimated wire
+  loads on the blocks that are not drawn.
 - model: the real-number SystemVerilog model.
 
 Note that signoff's own ``values.csv`` and ``table.md`` label every row of
@@ -410,7 +413,7 @@ a checked figure of the model. It is added with the model bench.
 Other figures
 ~~~~~~~~~~~~~
 
-These figures are printed beside the rows and gate nothing.
+These figures gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -432,12 +435,12 @@ These figures are printed beside the rows and gate nothing.
      - ``doc/runs.rst``
    * - Drawn core, one side
      - 80.06 by 40.53 um, 3245 um2
-     - ``make gds``
+     - ``make gds``, bounding box
    * - Extracted wiring on the switch's gate node and on the held node
      - 12.3 fF and 106 fF
      - ``make layout``
 
-The ripple sidebands with a tone are lower than the DC-input rejection because
+With the tone the rejection is about 20 dB lower than with a DC input, because
 the ripple moves the sampling instant through the delay from clk to the
 switch's gate. The held node carries 106 fF of wiring because a Metal4 shield
 lies under the bank, so that each disabled bottom plate faces the held node
@@ -484,7 +487,8 @@ simulating the extracted core with the clock generator's schematic:
 
 ``doc/plots/sources.txt`` lists the run folder of each plot. The script checks
 every SFDR, VGS spread and feedthrough that it computes against the run's
-``values.csv`` and stops on a difference above 0.01. The figures of these runs
+``values.csv`` and stops on a difference above 0.01 dB (0.01 mV for the
+spread). The SFDR, VGS spread, feedthrough and power figures of these runs
 agree with the CI run's to the digits given in the tables. After a whole
 ``signoff run``, ``make plots`` remakes every curve from
 ``build/signoff/peptrack``.
@@ -528,7 +532,7 @@ agree with the CI run's to the digits given in the tables. After a whole
    period after each sampling edge, and the static record holds it at +0.25 V.
    The lower panels show the differential output of the moving record less
    that of the static one. Solid lines mark the sampling edges, and dashed
-   lines the read instant.
+   lines the read instants.
 
 .. figure:: plots/layout.png
 
