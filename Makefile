@@ -1,10 +1,11 @@
 CORNER ?= tt
 MODE ?= fine
+RUN ?= build/signoff/peptrack
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := build/layout
 
-.PHONY: sim psr noc unit signoff pending test gds layout model spectra seeds clean
+.PHONY: sim psr noc unit signoff pending test gds layout plots model spectra seeds clean
 
 sim:
 	signoff sim signoff/peptrack.toml sfdr_$(MODE) --corner $(CORNER)
@@ -61,6 +62,9 @@ spectra:
 seeds:
 	$(MAKE) model CORNER=ss
 	python3 model/spectra.py --seeds 10 build/signoff/model_ss/spec/model/ss
+
+plots: gds
+	python3 doc/plots.py $(RUN)
 
 clean:
 	rm -rf build
