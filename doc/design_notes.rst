@@ -228,3 +228,51 @@ instead of the end of the delay chain. ``noc`` at ff then gives 106 ps from
 phi1 falling to phi2 rising, against 132 ps without the slip, which still
 meets the 100 ps bound. The design is not changed to make the slip visible,
 so the fault stays in as a listed miss in ``signoff/pending``.
+
+The model against the transistors
+---------------------------------
+
+The model takes every coefficient from ``model/fit.py``, which simulates the
+whole cell with the extracted core on dc levels, on ramps through the sampling
+edge and on steps in hold (the record of the fit is in ``doc/runs.rst``). In
+the 128-point fine-mode record the largest spur is the third harmonic (bin
+55) at every corner. It has a static part, in phase with the input's cube, and
+a dynamic part in quadrature, which comes from the even part of the effective
+sampling shift (the sampling delay less the tracking lag) times the input's
+slope. Comparing the phase of bin 55 in both records tells which part is
+wrong. The attempts, each fitted and compared at tt unless named:
+
+1. Pedestal from settled dc levels, sampling delay from ramps after a cycle at
+   the same level: 104.4 dBc against the transistors' 100.1 dBc at tt. The
+   model's dynamic part had the opposite sign. Each held value keeps about
+   0.03% of the step from the sample before, and the comparator's shared
+   source node charges to the higher top plate less a threshold during track
+   and holds it until the comparator fires, so a settled level is not the
+   state in which a record near Nyquist is sampled.
+2. Every measured cycle preceded, early in track, by a full-scale swing:
+   111.4 dBc at tt, further off. Reverted.
+3. Every level and ramp measured once after a cycle at the mirrored level, as
+   in a record near Nyquist, where each sample follows one of the other sign.
+   The pedestal keeps what a linear memory term leaves: 98.7 dBc against 100.1
+   at tt (1.4 dB), 91.3 against 91.7 at ff (0.4 dB, the same phase within
+   1 degree), and 99.3 against 95.2 at ss (4.0 dB). Kept.
+
+At ss the transistors' third harmonic is mostly static and compressive, where
+the model's is mostly dynamic, so the model misses a static term that only the
+record's own history brings out at -40 C. The agreement row stays open at ss
+with its best figure.
+
+The held capacitance first came from an admittance in hold, which needs an
+operating point with the boosted nodes set by hand. With the switch's width
+slipped the operating point failed, ngspice still exited with 0, and the fit
+went on with a wrong capacitance. The fit now pushes a known charge (2 fC)
+into the held nodes in hold in its own transient and reads the held value's
+move, and refuses a record that holds a value that is not a number.
+
+The switch's width slip is not caught by the model's own row
+------------------------------------------------------------
+
+With the switch typed as 2 um for 20 um in both views, the fit gives an
+on-resistance of 667 ohm at ss and the model's fine-mode figure falls from
+99.3 to 87.2 dBc, which still meets the 66 dBc row. The fault stays in as a
+listed miss on that row, and the transistor row ``sfdr_fast`` is its catch.

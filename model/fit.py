@@ -25,6 +25,7 @@ RON_LEVELS = (0.35, 0.6, 0.85)
 SETTLE = 4
 STEP = 0.01
 HOLD_STEP = 0.1
+PROBE_CHARGE = 2e-15
 EDGE = 50e-12
 BOLTZMANN = 1.380649e-23
 
@@ -66,6 +67,17 @@ class Stimulus:
         self.jump(self.start + 0.6 * self.period, value + step, edge=100e-12)
         self.cycles.append(("hold_step", value, step))
 
+    def charge(self, value, charge, width):
+        """A known charge pushed into outp and drawn from outn early in hold"""
+        self.jump(self.start + 0.06 * self.period, value)
+        self.probe = (self.start + 0.6 * self.period, width, charge / width)
+        self.cycles.append(("charge", value, charge))
+
+    def probe_pwl(self):
+        start, width, current = self.probe
+        return (f"pwl(0 0 {start:.6e} 0 {start + EDGE:.6e} {current:.6e} {start + width:.6e} {current:.6e} "
+                f"{start + width + EDGE:.6e} 0)")
+
     def pwl(self, mirror=False):
         words = [f"{time:.6e} {2 * VCM - value if mirror else value:.6f}" for time, value in self.points]
         lines = ["+ " + " ".join(words[k:k + 4]) for k in range(0, len(words), 4)]
@@ -94,6 +106,8 @@ def stimulus(mode):
     stim.hold_step(VCM, HOLD_STEP)
     stim.level(VCM, "steady")
     stim.hold_step(VCM, -HOLD_STEP)
+    stim.level(VCM, "steady")
+    stim.charge(VCM, PROBE_CHARGE, 0.2 * mode["period"])
     return stim
 
 
@@ -110,6 +124,7 @@ vsp source_p 0 {stim.pwl()}
 vsn source_n 0 {stim.pwl(mirror=True)}
 .include {ROOT}/benches/fixture.spice
 xdut vinp vinn outp outn clk spd vdd 0 peptrack
+iprobe outn outp {stim.probe_pwl()}
 
 .save v(clk) v(source_p) v(source_n) v(vinp) v(vinn) v(outp) v(outn)
 .tran 0.1n {stim.start:.6e} uic
@@ -118,50 +133,6 @@ xdut vinp vinn outp outn clk spd vdd 0 peptrack
 run
 set filetype=binary
 write {raw} v(clk) v(source_p) v(source_n) v(vinp) v(vinn) v(outp) v(outn)
-.endc
-.end
-"""
-
-
-def held_deck(header, netlist):
-    # magic names a drawn block's inner nets xboot_ct, the schematic xboot.ct
-    joiner = "_" if "xboot_ct" in Path(netlist).read_text() else "."
-    nodesets = []
-    for side in ("xp", "xn"):
-        nodesets.append(f".nodeset v(xdut.{side}.xboot{joiner}ct)={{vdd}} v(xdut.{side}.gate)={{vdd}} "
-                        f"v(xdut.{side}.xboot{joiner}cb)={VCM} v(xdut.{side}.xboot{joiner}g7)={VCM}")
-    nodesets = "\n".join(nodesets)
-    return f"""model fit: held capacitance of each mode from the admittance in hold
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/peptrack.spice
-.param period=25n speed=0
-
-vdd vdd 0 {{vdd}}
-vsp source_p 0 dc {VCM}
-vsn source_n 0 dc {VCM}
-.include {ROOT}/benches/fixture.spice
-xdut vinp vinn outp outn clk spd vdd 0 peptrack
-iheld outn outp dc 0 ac 1
-
-* the boosted nodes have no DC path in track
-{nodesets}
-
-
-
-
-.control
-op
-let supply = v(vdd)
-set supply = "$&supply"
-alter @vclk[pulse] = [ 0 $supply 1 50p 50p 1 2 ]
-ac lin 1 10meg 10meg
-let fine_pf = 2e12 / real(2 * pi * 10e6 * mag(v(outp) - v(outn)))
-print fine_pf
-alter vspd dc = $supply
-ac lin 1 10meg 10meg
-let fast_pf = 2e12 / real(2 * pi * 10e6 * mag(v(outp) - v(outn)))
-print fast_pf
 .endc
 .end
 """
@@ -191,6 +162,9 @@ class Record:
         self.edges = clocked.falling_edges(self.time, self.plot["clk"])
         if len(self.edges) < len(stim.cycles):
             raise MeasureError(f"{path}: {len(self.edges)} sampling edges for {len(stim.cycles)} cycles")
+        for node in self.plot.names[1:]:
+            if not np.all(np.isfinite(self.plot[node])):
+                raise MeasureError(f"{path}: {node} is not a number somewhere in the record")
 
     def at(self, node, time):
         return float(np.interp(time, self.time, self.plot[node]))
@@ -275,6 +249,18 @@ def analyse(record, mode):
         _, settled = record.sample(number - 1, source, output, clocked.HOLD)
         feedthrough.append((stepped - settled) / step)
     found["feedthrough"] = float(np.mean(feedthrough))
+
+    # held capacitance from the known charge: 1/Cp + 1/Cn = difference's move / charge
+    moves = []
+    for number, (kind, _, charge) in enumerate(record.stim.cycles):
+        if kind == "charge":
+            def difference(cycle):
+                read = record.edges[cycle] + clocked.HOLD * period
+                return record.at("outp", read) - record.at("outn", read)
+            moves.append((difference(number) - difference(number - 1)) / charge)
+    if len(moves) != 1 or not moves[0] > 0:
+        raise MeasureError(f"the held nodes' move under a known charge reads {moves}")
+    found["capacitance"] = 2 / moves[0]
     return found
 
 
@@ -300,29 +286,17 @@ def sampling_delay(record, found, lag):
     return [(level, float(np.mean(values)) + polynomial(lag, level)) for level, values in shifts.items()]
 
 
-def held_capacitance(log):
-    found = {}
-    for line in Path(log).read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] in ("fine_pf", "fast_pf") and words[1] == "=":
-            found[words[0]] = float(words[2]) * 1e-12
-    if len(found) != 2:
-        raise MeasureError(f"{log}: the held capacitance of both modes is not printed")
-    return found["fine_pf"], found["fast_pf"]
-
-
 def fit(workdir, header, netlist, temperature, vdd, corner):
     from concurrent.futures import ThreadPoolExecutor
 
     stimuli = {mode["name"]: stimulus(mode) for mode in (FINE, FAST)}
     jobs = [(f"fit_{mode['name']}.sp", deck(mode, stimuli[mode["name"]], header, netlist)) for mode in (FINE, FAST)]
-    jobs.append(("fit_held.sp", held_deck(header, netlist)))
     with ThreadPoolExecutor(len(jobs)) as pool:
-        logs = list(pool.map(lambda job: simulate(workdir, *job), jobs))
-    cfine, cfast = held_capacitance(logs[2])
+        list(pool.map(lambda job: simulate(workdir, *job), jobs))
 
     fine = analyse(Record(workdir / "fit_fine.raw", FINE, stimuli["fine"]), FINE)
     fast = analyse(Record(workdir / "fit_fast.raw", FAST, stimuli["fast"]), FAST)
+    cfine, cfast = fine["capacitance"], fast["capacitance"]
 
     # on-resistance from the switch's settling at three inputs, exactly through them
     switch = [(level, lag) for level, lag in fine["switch_lag"] if round(level, 6) in RON_LEVELS]

@@ -64,7 +64,8 @@ module peptrack #(
   localparam real BOLTZMANN = 1.380649e-23;
   localparam int SIDES = 2;
 
-  // forgets its power-up charge after this many time constants of tracking
+  // forgets its power-up charge after this many time constants of tracking, over any number of
+  // track phases
   localparam real FORGET = 20.0;
 
   logic fast;
@@ -73,7 +74,7 @@ module peptrack #(
   real held_node[SIDES];
   real input_now[SIDES];
   real slope[SIDES];
-  real track_start;
+  real tracked[SIDES];
   real sampled_at[SIDES];
   real sampled_input[SIDES];
   real edge_input[SIDES];
@@ -148,6 +149,11 @@ module peptrack #(
     outn = output_of(1, now());
   endtask
 
+  task automatic forget(int side);
+    known[side] = 0;
+    tracked[side] = 0.0;
+  endtask
+
   // bring both held nodes to the present, the inputs linear since the last event
   task automatic advance();
     real time_now = now();
@@ -160,9 +166,12 @@ module peptrack #(
       if (tracking[side] && span > 0.0 && !$isunknown(fast)) begin
         if (known[side]) begin
           held_node[side] = follow(held_node[side], input_now[side], slope[side], span);
-        end else if (time_now - track_start > FORGET * time_constant(level[side])) begin
-          held_node[side] = level[side] - slope[side] * time_constant(level[side]);
-          known[side] = 1;
+        end else begin
+          tracked[side] += span;
+          if (tracked[side] > FORGET * time_constant(level[side])) begin
+            held_node[side] = level[side] - slope[side] * time_constant(level[side]);
+            known[side] = 1;
+          end
         end
       end
       input_now[side] = level[side];
@@ -193,10 +202,10 @@ module peptrack #(
   initial begin
     random_state = seed;
     last_time = 0.0;
-    track_start = 0.0;
     for (int side = 0; side < SIDES; side++) begin
       tracking[side] = 0;
       known[side] = 0;
+      tracked[side] = 0.0;
       held_node[side] = unknown();
       input_now[side] = vcm;
       slope[side] = 0.0;
@@ -220,11 +229,10 @@ module peptrack #(
     for (int side = 0; side < SIDES; side++)
       if (known[side] && !tracking[side]) held_node[side] = hold_value(side, now());
     fast = spd;
-    track_start = now();
     tracks++;
     for (int side = 0; side < SIDES; side++) begin
       tracking[side] = clk === 1'b1;
-      if ($isunknown(clk) || $isunknown(fast)) known[side] = 0;
+      if ($isunknown(clk) || $isunknown(fast)) forget(side);
     end
     drive_outputs();
   end
@@ -232,8 +240,8 @@ module peptrack #(
   // an undriven mode pin leaves the bank's bottom plates, and so both held values, unknown
   always @(spd)
     if ($isunknown(spd)) begin
-      known[0] = 0;
-      known[1] = 0;
+      forget(0);
+      forget(1);
       drive_outputs();
     end
 
@@ -242,8 +250,8 @@ module peptrack #(
     advance();
     for (int side = 0; side < SIDES; side++) edge_input[side] = input_now[side];
     if ($isunknown(clk)) begin
-      known[0] = 0;
-      known[1] = 0;
+      forget(0);
+      forget(1);
     end
   end
 
