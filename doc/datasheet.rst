@@ -455,9 +455,9 @@ VDB), and their own safe-operating-area check is off by default. In track the
 gates of the sampling switch, M8, M9 and M10 sit on the boosted node, about
 2.0 V above the substrate at 1.32 V. They pass the gate-bulk limit only because
 the inversion layer under each gate screens the oxide from the substrate while
-the device conducts. M4's drain is on the same node and passes the drain-bulk
-limit. That is a junction voltage, which no inversion layer screens, and no row
-of the specification counts it. One run of the stress bench with the models'
+the device conducts. M4's drain is on the same node, so its drain-bulk junction
+is above the 1.6 V limit in track. That is a junction voltage, which no
+inversion layer screens, and no row of the specification counts it. One run of the stress bench with the models'
 check on (SWSOA = 1) is recorded in ``doc/runs.rst``.
 
 The overstress row itself is not met. At ss and 1.32 V the largest voltage is

@@ -253,14 +253,34 @@ wrong. The attempts, each fitted and compared at tt unless named:
    111.4 dBc at tt, further off. Reverted.
 3. Every level and ramp measured once after a cycle at the mirrored level, as
    in a record near Nyquist, where each sample follows one of the other sign.
-   The pedestal keeps what a linear memory term leaves: 98.7 dBc against 100.1
-   at tt (1.4 dB), 91.3 against 91.7 at ff (0.4 dB, the same phase within
-   1 degree), and 99.3 against 95.2 at ss (4.0 dB). Kept.
+   The pedestal keeps what a linear term in the step from the sample before
+   leaves: 98.7 dBc against 100.1 at tt (1.4 dB), 91.3 against 91.7 at ff (0.4
+   dB, the same phase within 1 degree), and 99.3 against 95.2 at ss (4.0 dB).
+   Moving the step's reference from the sample before to the input when the
+   gate node is boosted, early in track, changes none of these by 0.1 dB, and
+   the model keeps that reference, since a step after the boost moves the
+   switch's VGS by about (1 - CB/(CB + CP)) of the step. Kept.
+4. The step since the boost (d) taken as its own variable, since it moves the
+   switch's VGS by about (1 - CB/(CB + CP)) d: pedestal and sampling delay each
+   gain d (c0 + c1 x + c2 x^2). With the cycles of attempt 3, d is always 0 or
+   2x, so the x^2 d terms could not be told from x^3: 96.6, 89.7 and 91.9 dBc
+   at tt, ss and ff (3.5, 5.5 and 0.2 dB).
+5. The same terms, with every level and ramp also measured after boosts at both
+   ends of the range, so that d varies apart from x: 98.9, 91.0 and 93.3 dBc
+   (1.2, 4.2 and 1.6 dB). The phase of the third harmonic now follows the
+   transistors' at ss (within 10 degrees) and tt and ff (within 34 and 20
+   degrees), but at ss its size is 4.2 dB too large. A transistor record at
+   4.06 MHz (bin 13 of 128) at tt, outside the benches, gave 108.3 dBc, where
+   this fit gave 112.3 dBc and that of attempt 3 gave 110.0 dBc. Reverted to
+   attempt 3.
+6. The cycles of attempt 5 with only the constant d term: 112.6, 94.0 and
+   95.6 dBc (12.5, 1.2 and 3.9 dB). Reverted.
 
-At ss the transistors' third harmonic is mostly static and compressive, where
-the model's is mostly dynamic, so the model misses a static term that only the
-record's own history brings out at -40 C. The agreement row stays open at ss
-with its best figure.
+The third harmonic lies 95 to 100 dB under the tone, and the fitted terms that
+make it cancel in part, so the figure moves by several dB with the form of the
+fit. At ss the transistors' third harmonic is mostly static and compressive,
+where the model's is mostly dynamic. The agreement row stays open at ss with
+the best figure, 4.0 dB.
 
 The held capacitance first came from an admittance in hold, which needs an
 operating point with the boosted nodes set by hand. With the switch's width

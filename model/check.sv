@@ -26,11 +26,13 @@ module check;
     return value != value;
   endfunction
 
-  function automatic real pedestal(bit fast, real level);
+  function automatic real pedestal(bit fast, real level, real moved);
     real x = level - dut.vcm;
     if (fast)
-      return dut.pedestal_fast0 + x * (dut.pedestal_fast1 + x * (dut.pedestal_fast2 + x * dut.pedestal_fast3));
-    return dut.pedestal_fine0 + x * (dut.pedestal_fine1 + x * (dut.pedestal_fine2 + x * dut.pedestal_fine3));
+      return dut.pedestal_fast0 + x * (dut.pedestal_fast1 + x * (dut.pedestal_fast2 + x * dut.pedestal_fast3))
+          + dut.boost_fast * moved;
+    return dut.pedestal_fine0 + x * (dut.pedestal_fine1 + x * (dut.pedestal_fine2 + x * dut.pedestal_fine3))
+        + dut.boost_fine * moved;
   endfunction
 
   task automatic fail(string what);
@@ -49,20 +51,20 @@ module check;
     if (!unknown(outp) || !unknown(outn)) fail($sformatf("%s: output known (%f, %f)", where, outp, outn));
   endtask
 
-  // one sampling cycle on a differential dc input, checked late in hold; the held value keeps
-  // a small part of the step from the last sample
+  // one sampling cycle on a differential dc input, set after the gate nodes are boosted and
+  // checked late in hold; the pedestal follows the input's move since the boost
   real last_difference = 0.0;
 
   task automatic cycle(real period, real difference, bit fast);
     real expected;
-    real memory = fast ? dut.memory_fast : dut.memory_fine;
+    real moved = (difference - last_difference) / 2.0;
+    #(0.05 * period);
     vinp = dut.vcm + difference / 2.0;
     vinn = dut.vcm - difference / 2.0;
-    #(period / 2.0);
+    #(0.45 * period);
     clk = 1'b0;
     #(READ * period);
-    expected = vinp + pedestal(fast, vinp) - vinn - pedestal(fast, vinn)
-        + memory * (difference - last_difference);
+    expected = vinp + pedestal(fast, vinp, moved) - vinn - pedestal(fast, vinn, -moved);
     last_difference = difference;
     expect_known($sformatf("held %.3f V", difference));
     checks++;
@@ -74,7 +76,7 @@ module check;
     clk = 1'b1;
   endtask
 
-  // each level twice, so that the second cycle carries no memory of the step
+  // each level twice, so that the second cycle sees no move since the boost
   task automatic levels(real period, bit fast);
     real difference[5] = '{0.5, -0.5, 0.0, 0.25, -0.25};
     foreach (difference[k]) begin

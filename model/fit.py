@@ -87,7 +87,7 @@ class Stimulus:
 def stimulus(mode):
     """Levels and ramps, each measured once after a cycle at its own level and once after a cycle
     at the mirrored level, as in a record near Nyquist, where each sample follows one of the
-    other sign. The held value keeps a small part of the step from the sample before."""
+    other sign and the input moves far in track after the gate node is boosted."""
     stim = Stimulus(mode["period"])
     for _ in range(SETTLE):
         stim.level(VCM, "settle")
@@ -180,6 +180,10 @@ class Record:
         edge = self.edges[number]
         return self.at(source, edge), self.at(output, edge + read * self.period)
 
+    def boost_input(self, number, source):
+        """The source when the gate node is boosted, early in the cycle's track phase"""
+        return self.at(source, (number + 0.03) * self.period)
+
     def lag(self, node, reference, start, stop):
         """Area between a node's settled value and its step response, over the step"""
         inside = (self.time >= start) & (self.time <= stop)
@@ -215,18 +219,18 @@ def analyse(record, mode):
     found["steady"] = pooled(steady, 3)
     found["drift"] = float(np.mean(drift))
 
-    # memory of the step from the sample before: alternate against settled cycles; the pedestal
-    # then holds what the memory term leaves
-    steps, extra, alternate = [], [], []
+    # the input's move since the gate node was boosted (d) changes the switch's VGS: alternate
+    # against settled cycles give the pedestal's share of it, and the pedestal keeps the rest
+    moves, extra, alternate = [], [], []
     for number, source, _, output, level, _ in record.cycles("alternate"):
         source_value, early = record.sample(number, source, output)
-        before, _ = record.sample(number - 1, source, output)
-        alternate.append((source_value, early - source_value, source_value - before))
-        steps.append(source_value - before)
+        moved = source_value - record.boost_input(number, source)
+        alternate.append((source_value, early - source_value, moved))
+        moves.append(moved)
         extra.append(early - source_value - polynomial(found["steady"], source_value))
-    steps, extra = np.array(steps), np.array(extra)
-    found["memory"] = float(np.dot(steps, extra) / np.dot(steps, steps))
-    found["pedestal"] = pooled([(value, error - found["memory"] * step) for value, error, step in alternate], 3)
+    moves, extra = np.array(moves), np.array(extra)
+    found["boost"] = float(np.dot(moves, extra) / np.dot(moves, moves))
+    found["pedestal"] = pooled([(value, error - found["boost"] * moved) for value, error, moved in alternate], 3)
 
     # settling of the top plate to the step in track: area from the source to the pin and to the top
     window = min(4e-9, 0.25 * period)
@@ -275,9 +279,8 @@ def sampling_delay(record, found, lag):
         edge = record.edges[number]
         source_value, early = record.sample(number, source, output)
         moved = record.at(source, edge + EARLY * record.period) - source_value
-        before, _ = record.sample(number - 1, source, output)
-        error = (early - source_value - polynomial(found["pedestal"], source_value)
-                 - found["memory"] * (source_value - before))
+        moved = source_value - record.boost_input(number, source)
+        error = early - source_value - polynomial(found["pedestal"], source_value) - found["boost"] * moved
         shift = (error - found["feedthrough"] * moved) / slope
         for _ in range(2):
             delay = shift + polynomial(lag, source_value)
@@ -316,7 +319,7 @@ def fit(workdir, header, netlist, temperature, vdd, corner):
         "cfine": cfine, "cfast": cfast, "cin": cin,
         "ron": list(ron), "delay": list(delay),
         "pedestal_fine": list(fine["pedestal"]), "pedestal_fast": list(fast["pedestal"]),
-        "memory_fine": fine["memory"], "memory_fast": fast["memory"],
+        "boost_fine": fine["boost"], "boost_fast": fast["boost"],
         "feedthrough_fine": fine["feedthrough"], "feedthrough_fast": fast["feedthrough"],
         "drift_fine": fine["drift"], "drift_fast": fast["drift"],
     }
@@ -334,7 +337,7 @@ def write(params, path):
     path.with_suffix(".json").write_text(json.dumps(params, indent=1) + "\n")
     overrides = [f".vdd({params['vdd']:.6g})", f".temperature({params['temperature']:.6g})",
                  f".rsource({params['rsource']:.6g})", f".vcm({params['vcm']:.6g})"]
-    for name in ("cfine", "cfast", "cin", "memory_fine", "memory_fast", "feedthrough_fine",
+    for name in ("cfine", "cfast", "cin", "boost_fine", "boost_fast", "feedthrough_fine",
                  "feedthrough_fast", "drift_fine", "drift_fast"):
         overrides.append(f".{name}({params[name]:.9g})")
     for name in ("ron", "delay", "pedestal_fine", "pedestal_fast"):

@@ -36,9 +36,10 @@ module peptrack #(
     parameter real pedestal_fast2 = 2.6e-3,
     parameter real pedestal_fast3 = 0.37e-3,
 
-    // share of the last step between samples that stays on the held node
-    parameter real memory_fine = -0.30e-3,
-    parameter real memory_fast = -0.63e-3,
+    // pedestal per volt that the input moves in track after the gate node is boosted, which
+    // changes the switch's VGS
+    parameter real boost_fine = -1.1e-3,
+    parameter real boost_fast = -2.3e-3,
 
     // hold mode: input feedthrough gain and drift, V/s
     parameter real feedthrough_fine = 2.1e-3,
@@ -78,7 +79,7 @@ module peptrack #(
   real sampled_at[SIDES];
   real sampled_input[SIDES];
   real edge_input[SIDES];
-  real last_edge_input[SIDES];
+  real boost_input[SIDES];
   real held[SIDES];
   real last_time;
   integer random_state;
@@ -113,11 +114,11 @@ module peptrack #(
     return delay0 + delay1 * x + delay2 * x * x;
   endfunction
 
-  // pedestal(x) = p0 + p1 x + p2 x^2 + p3 x^3
-  function automatic real pedestal(real level);
+  // pedestal(x, d) = p0 + p1 x + p2 x^2 + p3 x^3 + b d
+  function automatic real pedestal(real level, real moved);
     real x = level - vcm;
-    if (fast) return pedestal_fast0 + x * (pedestal_fast1 + x * (pedestal_fast2 + x * pedestal_fast3));
-    return pedestal_fine0 + x * (pedestal_fine1 + x * (pedestal_fine2 + x * pedestal_fine3));
+    if (fast) return pedestal_fast0 + x * (pedestal_fast1 + x * (pedestal_fast2 + x * pedestal_fast3)) + boost_fast * moved;
+    return pedestal_fine0 + x * (pedestal_fine1 + x * (pedestal_fine2 + x * pedestal_fine3)) + boost_fine * moved;
   endfunction
 
   function automatic real gaussian();
@@ -186,13 +187,10 @@ module peptrack #(
     real span = time_now - last_time;
     real level = input_now[side] + slope[side] * span;
     real value = held_node[side];
-    real memory = fast ? memory_fast : memory_fine;
     if (!tracking[side]) return;
     if (known[side] && span > 0.0) value = follow(held_node[side], input_now[side], slope[side], span);
-    held[side] = value + pedestal(edge_input[side])
-        + memory * (edge_input[side] - last_edge_input[side]);
+    held[side] = value + pedestal(edge_input[side], edge_input[side] - boost_input[side]);
     if (noise) held[side] += gaussian() * $sqrt(BOLTZMANN * (temperature + 273.15) / capacitance());
-    last_edge_input[side] = edge_input[side];
     sampled_at[side] = time_now;
     sampled_input[side] = level;
     tracking[side] = 0;
@@ -209,7 +207,7 @@ module peptrack #(
       held_node[side] = unknown();
       input_now[side] = vcm;
       slope[side] = 0.0;
-      last_edge_input[side] = vcm;
+      boost_input[side] = vcm;
     end
     outp = unknown();
     outn = unknown();
@@ -232,6 +230,7 @@ module peptrack #(
     tracks++;
     for (int side = 0; side < SIDES; side++) begin
       tracking[side] = clk === 1'b1;
+      boost_input[side] = input_now[side];
       if ($isunknown(clk) || $isunknown(fast)) forget(side);
     end
     drive_outputs();
