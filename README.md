@@ -81,18 +81,26 @@ generator's early feedback is not (106 ps at ff, above the 100 ps bound), a list
 ## Use
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice, KLayout, Magic,
-netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest and the klayout
-module. `signoff` judges the design, and only its last line SIGNOFF PASS means signed off.
+netgen, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest
+and the klayout module (matplotlib for `make plots`). `signoff` judges the design, and only its
+last line SIGNOFF PASS means signed off.
 
 ```
 make sim CORNER=tt MODE=fine     # SFDR and pedestal of one corner (MODE=fast for fast mode)
 make layout                      # core GDS, kit DRC and LVS, Magic extraction, own LU.b and spacing check
+make model CORNER=ss             # fit the model at one corner, print its SFDR and the transistors'
+make spectra                     # long model records at tt, ss and ff (not in CI)
 make test                        # unit tests, layout, signoff run on every configuration, open items
 ```
 
 `make psr MODE=fast` prints the ripple rejection, and `make noc CORNER=ss` the clock gaps. `make gds`
-runs the layout script alone. `make model` and `make spectra` stop with a message until those
-parts exist.
+runs the layout script alone. `make seeds` runs the model's agreement record at ss over ten seeds
+of kT/C noise, and `make plots RUN=build/signoff/peptrack` draws the datasheet's curves from a
+signoff run.
+
+The behavioural model (`model/peptrack.sv`) is real-number SystemVerilog with the top cell's ports.
+`model/fit.py` takes its coefficients at one corner from simulations of the cell with the extracted
+core, and `model/check.sv` is its self-checking testbench, run by `make test`.
 
 ## Files
 
@@ -101,7 +109,8 @@ parts exist.
 | cells/ | the blocks as hand-written SPICE, one a file |
 | benches/ | ngspice decks, one a bench, with the shared source, clock and load in fixture.spice |
 | measure/ | raw-file reader, coherent FFT and SFDR, held-value sampler, pedestal, stress scan |
+| model/ | the real-number model, its fit, the model bench, its testbenches and the long records |
 | layout/ | the core's layout script, the own LU.b and wide-metal check, LVS netlist and capacitance helpers |
-| tests/ | pytest tests of measure/ and layout/, with their inputs in tests/cases/, and the fault patches in tests/faults/ |
+| tests/ | pytest tests of measure/, layout/ and model/, with their inputs in tests/cases/, and the fault patches in tests/faults/ |
 | signoff/ | configurations, the locked limits, the open items, and the crossings run outside CI |
-| doc/ | design review, design notes and recorded runs |
+| doc/ | datasheet and its curves (with the script that draws them), design review, design notes and recorded runs |
