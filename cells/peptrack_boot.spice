@@ -5,14 +5,16 @@ xcb ct cb cap_cmim w=20u l=20u
 * hold: recharge cb
 * discharges the bottom plate within the gap
 xm1 cb phi2 vss vss sg13_lv_nmos w=1u l=0.13u
-* refills cb within a 2.8 ns fast-mode hold
-xm2 vdd gate ct ct sg13_lv_pmos w=4u l=0.13u
+* refills cb within a 2.8 ns fast-mode hold, and holds ct near vdd while m7 first charges
+* the gate node, so that cb dips less than 0.1 V below ground before m8 conducts
+xm2 vdd gate ct ct sg13_lv_pmos w=8u l=0.13u
 
 * turn-off, sets the sampling edge
 * sampling edge within about 30 ps
 xm3 mid phi1_n vss vss sg13_lv_nmos w=2u l=0.13u
-* six times m3, mid must not collapse while the gate node is high (1.50 V at ss with 6u)
-xm4 gate vdd mid vss sg13_lv_nmos w=12u l=0.13u
+* ten times m3, mid must not collapse while the gate node is high
+* (1.50 V at ss with 6u, 1.44 V extracted with 12u)
+xm4 gate vdd mid vss sg13_lv_nmos w=19.8u l=0.13u
 
 * turn-on
 * gate on the boosted node, not phi1: sees only what m2 sees, and is off in track

@@ -370,7 +370,7 @@ def draw_driver(layout, cell, x, y):
             cx += 340
 
     # rows and trunks
-    row_a = 1200
+    row_a = 950
     row_b = 4600
     row_c = 6200
     row_d = 9100
@@ -394,7 +394,7 @@ def draw_driver(layout, cell, x, y):
     # clock row
     m1 = mos("nmos", "1u", "0.13u", 1, 23300, 3200)
     m3 = mos("nmos", "2u", "0.13u", 2, 24800, 3200)
-    m4 = mos("nmos", "12u", "0.13u", 4, 26900, row_a)
+    m4 = mos("nmos", "19.8u", "0.13u", 6, 26900, row_a)
 
     # input row
     m6 = mos("nmos", "1u", "0.13u", 1, 22400, 7200)
@@ -407,12 +407,12 @@ def draw_driver(layout, cell, x, y):
     # boosted well
     m7 = mos("pmos", "1u", "0.13u", 1, 23700, row_e)
     m5 = mos("pmos", "0.3u", "0.5u", 1, 25000, row_e)
-    m2 = mos("pmos", "4u", "0.13u", 2, 26700, row_e)
+    m2 = mos("pmos", "8u", "0.13u", 4, 26700, row_e)
 
     # well and its tie to ct
     # one well for m2, m5 and m7, held small because its junction to the substrate loads ct
-    rect("nwell", 21900, row_e - 310, 28330, row_e + 2310)
-    rect("psd", m7["x"] - 180, row_e - 300, m2["x"] + 1500, row_e + 2300)
+    rect("nwell", 21900, row_e - 310, max(28330, m2["strips"][-1] + 630), row_e + 2310)
+    rect("psd", m7["x"] - 180, row_e - 300, max(m2["x"] + 1500, m2["strips"][-1] + 300), row_e + 2300)
     rect("activ", 22400, row_e, 23180, row_e + 1000)
     for ky in (70, 410, 750):
         for kx in (140, 480):
@@ -445,9 +445,9 @@ def draw_driver(layout, cell, x, y):
 
     # mid node
     tap(m3, 1, 3700)
-    for k in (0, 2, 4):
+    for k in (0, 2, 4, 6):
         tap(m4, k, 3700)
-    rect("m2", m3["strips"][1] - 145, 3555, m4["strips"][4] + 145, 3845)
+    rect("m2", m3["strips"][1] - 145, 3555, m4["strips"][6] + 145, 3845)
 
     # cb
     tap(m1, 1, 3700)
@@ -507,8 +507,8 @@ def draw_driver(layout, cell, x, y):
     rect("m1", trunk_gate - 150, row_c - 480, trunk_gate + 150, row_c + 2480)
     stack(trunk_gate, row_c + 2350, "m1", "m3")
     stack(trunk_gate, row_c - 350, "m1", "m3")
-    tap(m4, 1, 2000)
-    tap(m4, 3, 2000)
+    for k in (1, 3, 5):
+        tap(m4, k, 2000)
     rect("m2", m4["strips"][1] - 145, 1855, trunk_gate + 145, 2145)
     square("via2", trunk_gate, 2000, 190)
     rect("m3", trunk_gate - 150, 1855, trunk_gate + 150, row_c + 2540)
@@ -523,14 +523,15 @@ def draw_driver(layout, cell, x, y):
 
     # vdd
     tap(m2, 1, 12700)
-    rect("m2", m2["strips"][1] - 145, 12555, trunk_vdd + 145, 12845)
+    tap(m2, 3, 12700)
+    rect("m2", m2["strips"][1] - 145, 12555, max(trunk_vdd, m2["strips"][3]) + 145, 12845)
     square("via2", trunk_vdd, 12700, 190)
     rect("m3", trunk_vdd - 150, 0, trunk_vdd + 150, 12845)
 
     # ct
-    for device, k in ((m7, 0), (m5, 0), (m2, 0), (m2, 2)):
+    for device, k in ((m7, 0), (m5, 0), (m2, 0), (m2, 2), (m2, 4)):
         extend(device, k, device["y"], 13700)
-    rect("m1", 22400, 13420, m2["strips"][2] + 105, 13980)
+    rect("m1", 22400, 13420, m2["strips"][4] + 105, 13980)
     stack(22900, 13700, "m1", "m5")
     square("m5", 22900, 13700, 620)
     square("topvia1", 22900, 13700, 420)
