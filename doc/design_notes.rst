@@ -84,8 +84,140 @@ M4 at the end of track at ss
 
 With M4 at three times M3 (6 um), ``stress`` at ss and 1.32 V found 1.50 V
 across M4 with a 0.9 V input and 1.46 V at 0.85 V. At -40 C, M3 pulls the middle
-node down faster than M4 can bring the gate node (about 2.0 V) along. M4 is now
-12 um, six times M3, and stays below 1.40 V at every corner.
+node down faster than M4 can bring the gate node (about 2.0 V) along. M4 went to
+12 um, six times M3, which held it below 1.40 V on the schematic but not on the
+extracted core. It is now 19.8 um (see the next section).
+
+Overstress at 1.32 V on the extracted core
+------------------------------------------
+
+``stress`` on the extracted core gave 1.442 V at ss, 1.424 V at tt and 1.415 V at
+ff against the specification's 1.40 V. At ss three groups were over: M4 of the
+n side (1.442 V across drain and source with the 0.9 V input), M6 of both sides
+(1.429 V) and the clock generator (1.431 V on xfb2b). Each was first worked by
+hand. Capacitances and thresholds below come from the kit's models at ss and
+-40 C, read at the operating point with ``.op`` on single devices, where an
+nmos threshold is 0.53 V and a pmos threshold 0.50 V.
+
+Overshoot of the clock generator's nodes. A node that a gate holds at a rail is
+pushed past the rail when a neighbouring input steps, by about the step times
+the coupling capacitance over the node's total capacitance. Only the part of
+the step after the holding device has let go counts fully, so the estimate
+below uses the last 0.50 V of a 1.32 V step and is an upper bound where the
+node's own driver pulls against the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node and edge
+     - coupling
+     - node total
+     - estimate
+     - simulated
+   * - track_n, clk rising
+     - 1.20 fF (nand1's clock pull-up, overlap and channel)
+     - 4.8 fF
+     - 0.13 V
+     - 0.099 V
+   * - gate2, d2a rising
+     - 1.26 fF (xfb2b's overlaps and pmos channel)
+     - 3.5 fF
+     - 0.18 V
+     - 0.111 V
+
+track_n is held at vdd only by nand1's 0.15 um late pull-up, about 13 kohm or
+60 ps with 4.8 fF, so it floats through the 50 ps clock edge and the estimate is
+close. gate2 is pulled down by xfb2b's own nmos once d2a passes 0.53 V, so less
+of the estimate appears. The same coupling moves track, gate1, d1b and clk_b by
+50 to 100 mV past a rail, because each of these nodes is loaded by little more
+than its own driver's overlap.
+
+Dip of CB's bottom plate. At the start of track M7 charges the gate node from
+CB's top plate (ct) while M8 is still off, and M2 refills ct from vdd. CB keeps
+its charge, so the bottom plate (cb) falls with ct. With the gate node at 0.3 V,
+where M8 begins to conduct, a DC solution of M2 and M7 alone gives 181 uA
+through M7 and ct at 1.18 V, 0.14 V below vdd. That current over the simulated
+slope of the gate node (2.5 V/ns) gives 72 fF on the gate node. Before the gate
+node moves, M6 has dumped the charge of M7's gate into cb, which lifts cb and ct
+by 0.04 V, so cb reaches about -0.10 V against -0.11 V simulated, and M6 sees
+phi1 plus that dip. With M2 at 8 um the same solution leaves ct at 1.243 V, a
+dip of about 0.04 V. A capacitor from cb to vss only divides the dip by
+CB/(CB + C), 0.86 for the 96 fF capacitor of the first attempt above, which is
+why it made little difference.
+
+M4 at the end of track. When phi1_n rises, M3 pulls mid down until M4, whose
+gate is at vdd, carries M3's current. Solved as DC with the gate node held at
+its peak of 2.045 V (0.9 V input), mid settles at 0.50 V with M4 at 12 um, a
+VDS of 1.54 V, at 0.41 V with 6 um and at 0.56 V with 19.8 um. M4's source sits
+at mid, so its threshold rises to 0.55 V and mid cannot pass about 0.75 V
+however wide M4 is. The transient peak is lower than the DC figure because the
+gate node has fallen by about 40 mV when mid has collapsed, 25 ps after phi1_n
+starts to rise. The extracted core changes both sides of this race. Its gate
+node carries 12.3 fF of wiring against the 10 fF estimate, so it falls more
+slowly, and mid carries 3.6 um2 of drain and source area against the 4.8 um2
+that the kit's wrappers compute for one-finger devices, so it falls faster.
+Which of the two moved M4 from below 1.425 V to 1.442 V was not separated.
+
+Before the attempt, sizes were compared on shortened copies of the stress deck
+at ss (fast mode with DC inputs over 16.5 ns for the clock generator, fine mode
+with DC inputs over 38.5 ns for the driver) and on the ``noc`` deck at every
+corner. The attempt, run with ``make layout`` and ``signoff sim
+signoff/peptrack.toml stress --corner ss``:
+
+1. M4 19.8 um in six fingers (was 12 um) and M2 8 um in four fingers (was
+   4 um), drawn in ``layout/peptrack_core.py`` with M4's row moved down by
+   0.25 um (pSD.j) and the boosted well widened. In the clock generator the
+   lightly loaded nodes got loads that are on while the node sits at the rail
+   that it overshoots: an nmos of 0.5 by 0.5 um on clk_b and on gate2, of 0.3 by
+   0.3 um on track_n, a pmos of 0.5 by 0.5 um on d1b and on gate1. xfb2a's
+   pull-up is 0.15 um (was 0.6 um), so that d2a rises slowly, nand1's late
+   pull-up 0.5 um (was 0.15 um), xfb2b's pmos 2 um (was 1.2 um) and xdrv1n's
+   nmos 1.2 um (was 0.8 um). xdly1b is back at 0.13 um length, because the new
+   loads on d1b and gate1 lengthen the gap in its place. The worst device of
+   each block at ss:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - block
+        - before
+        - attempt 1
+      * - clock generator
+        - 1.431 V (xfb2b nmos, VDS)
+        - 1.3995 V (xpre1 nmos, VDS, track at the sampling edge)
+      * - driver, p side
+        - 1.429 V (M6, VGS)
+        - 1.382 V (M7, VGD)
+      * - driver, n side
+        - 1.442 V (M4, VDS)
+        - 1.380 V (M7, VGD)
+      * - bank, p and n side
+        - 1.361 and 1.344 V
+        - 1.362 and 1.342 V
+      * - switch, p and n side
+        - 1.172 and 1.182 V
+        - 1.162 and 1.173 V
+
+   M4 falls to 1.379 V and M6 to 1.376 V, and cb dips to about -0.055 V. The
+   row is met at ss with 1.3995 V, which leaves 0.5 mV, at tt with 1.395 V and
+   at ff with 1.388 V (nand1's series nmos, VGD, at both). Kept.
+
+The remaining figure is set by the clock generator's inverter outputs, several
+of which still lie within 15 mV of the limit at ss. On the shortened deck a
+smaller clock pull-up in nand1 (1.2 um) gave 1.396 V and added 9 ps from clk
+to phi1_n at ss, so it was not made.
+
+The attempt costs gate-source spread and delay. ``boost`` gives a spread of
+55.4, 81.9 and 88.0 mV at tt, ss and ff (46.1, 52.1 and 66.0 mV before). On a
+copy of the ``core`` deck at ff with the earlier extraction, M2 at 8 um alone
+adds 14.6 mV and M4 at 19.8 um alone 5.7 mV. The settled gate node in track is
+25 mV lower at a 0.85 V input with the wider M2, more than its overlap
+accounts for. The cause inside M2 was not traced. At ss the gate node also
+rises more slowly at the start of track, and in fast mode it is still rising
+when ``boost`` reads it. On the same copies M2 at 6 um would give 80.6 mV at ff
+and leave M6 at 1.393 V. The delay from clk to phi1_n at ss grows from
+135 to 147 ps, which moves the sampling instant with vdd by about 10% more
+(design review DR7). The figures of the other benches are in ``runs.rst``.
 
 First track phases of the boost bench at ss
 -------------------------------------------
@@ -107,8 +239,9 @@ Taking phi1 from phi1_n lengthened the gap from phi2's fall to phi1's rise to
 590 ps at ss, since phi1 now waits two more gates. The delay chain after phi2 was
 replaced by two inverters from hold_n. A single inverter after phi2 left 434 ps at
 ss. Feeding hold_n straight back let nand1's output edge couple into it, up to
-1.55 V, so the second inverter is sized to hold gate2. The gap at that edge is
-now 385 ps at ss, close to its 400 ps limit.
+1.55 V, so the second inverter is sized to hold gate2. The gap at that edge was
+385 ps at ss, close to its 400 ps limit, and is 388 ps with the loads that the
+overstress work added.
 
 The clock generator's bench first solved its operating point at full supply
 and settled in a false state with hold_n near 1.0 V. It now ramps the supply

@@ -39,7 +39,8 @@ listed in ``runs.rst`` with their commands.
        node is still near 1.8 V.
      - blocking
      - M4 is wider than M3. Three times (6 um against 2 um) still gave
-       1.50 V at ss, so M4 is 12 um, six times M3.
+       1.50 V at ss, and six times gave 1.44 V on the extracted core, so M4
+       is 19.8 um.
      - ``stress`` prints ``m4_vds_max_v`` and ``middle_min_v``.
    * - DR4
      - Disabled bottom plates float in fast mode, so ``sfdr_fast`` depends on
@@ -111,11 +112,12 @@ listed in ``runs.rst`` with their commands.
        each start of track), because CB's bottom plate dips to about -0.1 V
        before M8 conducts.
      - blocking
-     - The design notes and the open item now name M6 as well as the clock
-       generator. ``stress`` prints the worst device of each block. The
-       redesign waits until the rest of the specification is built.
-     - ``stress`` at every corner, and the overstress entry in
-       ``signoff/pending``.
+     - M2 is 8 um, so it holds CB's top plate near vdd while M7 first charges
+       the gate node and the bottom plate dips about 0.05 V. The clock
+       generator's lightly loaded nodes carry loads against their overshoot.
+       ``stress`` prints the worst device of each block.
+     - ``stress`` at every corner (1.3995 V at ss), and the fault
+       ``m4_at_m3_width``.
    * - DR13
      - The static comparator pair of the first fixture let its off-side drain
        creep through hold, and its Cgd moved the floating top plate, a cubic
@@ -166,8 +168,9 @@ listed in ``runs.rst`` with their commands.
        of M4 crashes the stress bench.
      - risk
      - The circuit fault is CB at half its area in both views, caught by
-       ``vgs_spread``. M4 at M3's width waits for overstress.
-     - ``signoff run`` faults check, fault ``cb_half_area``.
+       ``vgs_spread``. M4 at M3's width was added once overstress was met.
+     - ``signoff run`` faults check, faults ``cb_half_area`` and
+       ``m4_at_m3_width``.
    * - DR19
      - A fault's copy carries the clean GDS, and ``make layout`` stops at its
        own LVS when the ties are removed.

@@ -308,3 +308,129 @@ from its script and ``reltol=1e-5``, took 13 min 2 s of wall time and 79 min
 of CPU time on 8 cores, the faults included. In that run the substrate-ties
 fault could not be judged, because ``layout/rules.py`` printed LU.b on the clean
 copy as well; its violation lines now say ``LU.b violated``.
+
+Benches after the overstress changes
+------------------------------------
+
+Commit ae675e4 widened M4 and M2 and loaded the clock generator's light nodes
+(design notes, overstress at 1.32 V). Each bench below was run with ``signoff
+sim signoff/peptrack.toml BENCH`` at tt, ss and ff on that commit, with the
+core extracted by ``make layout`` and the clock generator on its schematic.
+``core`` is from ``signoff sim signoff/peptrack_core.toml core``. The column
+before is the README's figure of commit 96c237e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - before (tt, ss, ff)
+     - row
+   * - ``stress`` stress_max_v, V at 1.32 V
+     - 1.395
+     - 1.3995
+     - 1.388
+     - 1.424, 1.442, 1.415
+     - at most 1.40
+   * - ``noc`` gap_fall_ps
+     - 220.6
+     - 353.4
+     - 159.8
+     - 185, 303, 132
+     - 100 to 400
+   * - ``noc`` gap_rise_ps
+     - 241.7
+     - 388.3
+     - 171.3
+     - 237, 385, 167
+     - 100 to 400
+   * - ``noc`` delay_ps, clk to phi1_n
+     - 98.8
+     - 147.0
+     - 72.9
+     - 90.6, 134.6, 66.9
+     - no row
+   * - ``boost`` vgs_spread_mv
+     - 55.4
+     - 81.9
+     - 88.0
+     - 46.1, 52.1, 66.0
+     - at most 100
+   * - ``core`` vgs_spread_mv
+     - 55.0
+     - 73.3
+     - 87.6
+     - 44.7, 45.9, 65.7
+     - at most 100
+   * - ``track`` held_error_mv
+     - 4.10
+     - 4.11
+     - 3.81
+     - 4.29, 4.20, 4.29
+     - at most 10
+   * - ``sfdr_fine`` sfdr_dbc
+     - 98.9
+     - 92.5
+     - 87.0
+     - 100.1, 95.2, 91.7
+     - at least 66
+   * - ``sfdr_fine`` power_uw
+     - 24.4
+     -
+     -
+     - 21.5
+     - at most 200 at tt
+   * - ``sfdr_fast`` sfdr_dbc
+     - 74.0
+     - 65.7
+     - 73.7
+     - 74.8, 65.9, 76.8
+     - at least 56
+   * - ``sfdr_fast`` power_uw
+     - 97.2
+     -
+     -
+     - 85.8
+     - at most 600 at tt
+   * - ``feedthrough`` fast_feedthrough_db
+     - -42.5
+     - -43.0
+     - -41.8
+     - -42.4, -43.0, -41.8
+     - at most -40
+   * - ``feedthrough`` fine_feedthrough_db
+     - -52.4
+     - -53.1
+     - -51.6
+     - -52.4, -53.1, -51.6
+     - at most -40
+   * - ``start_states`` sfdr_spread_db
+     - 0.09
+     - 0.05
+     - 0.06
+     - 0.14, 0.04, 0.13
+     - at most 1
+   * - ``start_states`` plate_min_v
+     - 0.304
+     - 0.313
+     - 0.296
+     - 0.30, 0.31, 0.30
+     - at least -0.1
+   * - ``noise`` noise_uv at 85 C
+     - 96.1
+     - 91.0
+     - 100.6
+     - 96.1, 89.4, 100.6
+     - at most 110
+
+The delays before are from ``signoff sim signoff/peptrack.toml noc`` on commit
+afc6bc7. ``pedestal``, ``psr_fine`` and ``psr_fast`` were run only at tt
+without mismatch (``--samples 0``), so their rows, which are judged over
+mismatch samples, were not rerun. Without mismatch they gave a pedestal of
+0.000 mV, 53.9 dB in fine mode and 55.6 dB in fast mode, and psr_tone_db of
+33.1 dB. The same run of ``psr_fast`` on commit afc6bc7 gave 57.0 and 34.1 dB.
+The longer path from clk to phi1_n is the likely cause of the lower tone
+figure, which was not traced further. The crossings in
+``signoff/crossings/peptrack_crossings.toml`` were not rerun either.

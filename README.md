@@ -49,7 +49,7 @@ means the drawn core extracted, with the clock generator's schematic.
 | supply ripple rejection, fine mode, 10 samples | at least 40 dB | 55.1 to 56.7 dB | | | extracted core |
 | supply ripple rejection, fast mode, 10 samples | at least 40 dB | 55.2 to 56.8 dB | | | extracted core |
 | differential pedestal, 3 sigma of 30 samples | within 2 mV | -0.16 to 0.17 mV | | | extracted core |
-| largest device voltage at 1.32 V | at most 1.40 V | 1.424 V | 1.442 V | 1.415 V | extracted core |
+| largest device voltage at 1.32 V | at most 1.40 V | 1.395 V | 1.3995 V | 1.388 V | extracted core |
 | power, fine mode | at most 200 uW | 21.5 uW | | | extracted core |
 | power, fast mode | at most 600 uW | 85.8 uW | | | extracted core |
 | clock gap, phi1 falling to phi2 rising | 100 to 400 ps | 185 ps | 303 ps | 132 ps | schematic |
@@ -61,9 +61,12 @@ means the drawn core extracted, with the clock generator's schematic.
 
 The last six rows are the project's own: the clock generator's gaps, the disabled bottom plates,
 and the hold-mode feedthrough, whose -40 dB keeps a full-scale input step in hold within the 1% of
-full scale that the function rows allow. The largest device voltage is not met, and the
-behavioural model and its agreement are not built. `signoff/pending` lists every open item with
-its reason. The sampled noise is an estimate from .noise and kT/C, not a transient noise run.
+full scale that the function rows allow. The largest device voltage comes instead from
+`signoff sim signoff/peptrack.toml stress` at each corner on commit ae675e4, which widened M4 and
+M2 and loaded the clock generator's light nodes. It meets the limit with 0.5 mV to spare at ss
+(`doc/design_notes.rst`). The behavioural model and its agreement are not built.
+`signoff/pending` lists every open item with its reason. The sampled noise is an estimate from
+.noise and kT/C, not a transient noise run.
 
 The fine-mode SFDR stretch row (72 dBc) is met at every corner. Supply ripple with the
 71.25 MHz tone in fast mode gives sidebands 33.7 to 34.4 dB below the ripple, because the ripple
