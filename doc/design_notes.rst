@@ -353,11 +353,15 @@ its charge from CB, and the gate-source voltage falls by about the junction
 over CB times the input, about 4 mV at ss. ``vgs_spread`` has more than 30 mV
 of margin at every corner on the extracted core.
 
-The clock generator's fault is not caught
------------------------------------------
+The clock generator's fault
+---------------------------
 
 The planned fault takes nand2's feedback from d1a, one inverter after phi1,
-instead of the end of the delay chain. ``noc`` at ff then gives 106 ps from
-phi1 falling to phi2 rising, against 132 ps without the slip, which still
-meets the 100 ps bound. The design is not changed to make the slip visible,
-so the fault stays in as a listed miss in ``signoff/pending``.
+instead of the end of the delay chain. Before the overstress changes ``noc`` at
+ff then gave 106 ps from phi1 falling to phi2 rising, against 132 ps without
+the slip, which still met the 100 ps bound, and the fault stood as a listed
+miss. The loads on d1b and gate1 that the overstress work added lengthen the
+part of the delay chain that the slip skips. On a patched copy ``signoff sim
+signoff/peptrack.toml noc`` now gives 98.7 ps at ff (141.4 ps at tt and
+234.8 ps at ss), against 159.8 ps without the slip, so ``gap_fall`` catches it
+at ff by 1.3 ps. The patch was retyped for the changed netlist.
