@@ -413,11 +413,37 @@ wrong. The attempts, each fitted and compared at tt unless named:
 6. The cycles of attempt 5 with only the constant d term: 112.6, 94.0 and
    95.6 dBc (12.5, 1.2 and 3.9 dB). Reverted.
 
-The third harmonic lies 95 to 100 dB under the tone, and the fitted terms that
+The overstress redesign (M4 19.8 um, M2 8 um, loads in the clock generator)
+moved the transistors to 98.9, 92.5 and 87.0 dBc, and the fit of attempt 3 then
+gave 95.7, 102.9 and 86.0 dBc (3.3, 10.4 and 1.0 dB, the ``.ci/run`` of commit
+569fbc0), with the phase of bin 55 off by 55 degrees at tt and 135 degrees at
+ss. The attempts on the redesigned core, each compared with the transistor
+records of that run:
+
+7. The fit of attempt 5 as it stood: 2.6, 3.6 and 1.5 dB, with the phase within
+   20 degrees at every corner. Kept from here on, since it follows the design.
+8. Seven levels spaced as a full-scale sine spends its time (0.6 V plus 0.25 V
+   times the sine of -90 to 90 degrees in 30 degree steps), with pedestal and
+   delay polynomials of degree 3 and 2, 5 and 2, 5 and 4, or 3 and 4: 2.5 to
+   2.6, 3.5 to 3.6 and 1.6 to 1.8 dB. The fit does not hang on the levels or
+   the degrees. Seven levels and degrees 3 and 2 kept.
+9. Ramps at a full-scale sine's own slope at each level, and none at the peaks:
+   3.4, 3.8 and 1.2 dB. Reverted.
+10. Cycles whose input moves, after the last read and before track, to the
+    level that the cycle samples, so that the step from the last sample and the
+    move since the boost are told apart, and the pedestal takes a term in each:
+    2.6, 3.3 and 1.9 dB, with the phase within 11 degrees. Kept. The fitted
+    share of the step from the last sample is -0.26e-3 at tt, beside -1.0e-3 a
+    volt for the move since the boost.
+
+A transistor record at 4.06 MHz (bin 13 of 128) at tt on the redesigned core,
+outside the benches, gives 108.7 dBc, and the fit of attempt 10 gives 107.7
+dBc (1.0 dB).
+
+The third harmonic lies 87 to 99 dB under the tone, and the fitted terms that
 make it cancel in part, so the figure moves by several dB with the form of the
-fit. At ss the transistors' third harmonic is mostly static and compressive,
-where the model's is mostly dynamic. The agreement row stays open at ss with
-the best figure, 4.0 dB.
+fit. At ss the model's third harmonic has the transistors' phase and is 3.3 dB
+too large. The agreement row stays open at ss with that figure.
 
 The held capacitance first came from an admittance in hold, which needs an
 operating point with the boosted nodes set by hand. With the switch's width

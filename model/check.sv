@@ -7,7 +7,10 @@ module check;
   real outp, outn;
   logic clk, spd;
 
-  peptrack #(.noise(0)) dut (
+  // every pedestal term nonzero, so that each is checked
+  peptrack #(.noise(0), .pedestal_fine4(2e-3), .pedestal_fine5(-4e-3), .pedestal_fast4(3e-3),
+             .pedestal_fast5(5e-3), .boost_fine1(0.2e-3), .boost_fine2(-0.5e-3), .boost_fast1(0.4e-3),
+             .boost_fast2(-0.8e-3), .memory_fine(-0.3e-3), .memory_fast(-0.6e-3)) dut (
       .vinp(vinp), .vinn(vinn), .outp(outp), .outn(outn), .clk(clk), .spd(spd));
 
   localparam real FINE_PERIOD = 25000.0;
@@ -28,11 +31,19 @@ module check;
 
   function automatic real pedestal(bit fast, real level, real moved);
     real x = level - dut.vcm;
-    if (fast)
-      return dut.pedestal_fast0 + x * (dut.pedestal_fast1 + x * (dut.pedestal_fast2 + x * dut.pedestal_fast3))
-          + dut.boost_fast * moved;
-    return dut.pedestal_fine0 + x * (dut.pedestal_fine1 + x * (dut.pedestal_fine2 + x * dut.pedestal_fine3))
-        + dut.boost_fine * moved;
+    real value = 0.0;
+    real power = 1.0;
+    real coefficient[6];
+    if (fast) coefficient = '{dut.pedestal_fast0, dut.pedestal_fast1, dut.pedestal_fast2,
+                               dut.pedestal_fast3, dut.pedestal_fast4, dut.pedestal_fast5};
+    else coefficient = '{dut.pedestal_fine0, dut.pedestal_fine1, dut.pedestal_fine2,
+                         dut.pedestal_fine3, dut.pedestal_fine4, dut.pedestal_fine5};
+    foreach (coefficient[k]) begin
+      value += coefficient[k] * power;
+      power *= x;
+    end
+    if (fast) return value + moved * (dut.boost_fast0 + dut.boost_fast1 * x + dut.boost_fast2 * x * x);
+    return value + moved * (dut.boost_fine0 + dut.boost_fine1 * x + dut.boost_fine2 * x * x);
   endfunction
 
   task automatic fail(string what);
@@ -52,7 +63,8 @@ module check;
   endtask
 
   // one sampling cycle on a differential dc input, set after the gate nodes are boosted and
-  // checked late in hold; the pedestal follows the input's move since the boost
+  // checked late in hold; the pedestal follows the input's move since the boost, which here is
+  // also the step from the last sample
   real last_difference = 0.0;
 
   task automatic cycle(real period, real difference, bit fast);
@@ -64,7 +76,8 @@ module check;
     #(0.45 * period);
     clk = 1'b0;
     #(READ * period);
-    expected = vinp + pedestal(fast, vinp, moved) - vinn - pedestal(fast, vinn, -moved);
+    expected = vinp + pedestal(fast, vinp, moved) - vinn - pedestal(fast, vinn, -moved)
+        + (fast ? dut.memory_fast : dut.memory_fine) * (difference - last_difference);
     last_difference = difference;
     expect_known($sformatf("held %.3f V", difference));
     checks++;

@@ -19,17 +19,22 @@ from measure import clocked  # noqa: E402
 from measure.raw import MeasureError, read  # noqa: E402
 
 VCM = 0.6
+FULL_SCALE = 0.25
 RSOURCE = 25.0
-LEVELS = (0.35, 0.475, 0.6, 0.725, 0.85)
+# spaced as a full-scale sine spends its time, so that a fit weighs the range as a record does
+LEVELS = tuple(round(VCM + FULL_SCALE * np.sin(np.radians(angle)), 6) for angle in range(-90, 91, 30))
+PEDESTAL_DEGREE = 3
+DELAY_DEGREE = 2
 RON_LEVELS = (0.35, 0.6, 0.85)
 SETTLE = 4
 STEP = 0.01
 HOLD_STEP = 0.1
 PROBE_CHARGE = 2e-15
+# the gate node is boosted early in track, before a cycle's input moves at this share of the period
+BOOSTED = 0.1
 EDGE = 50e-12
-BOLTZMANN = 1.380649e-23
 
-FINE = {"name": "fine", "period": 25e-9, "speed": 0, "slope": 2 * np.pi * 61 / 128 / 25e-9 * 0.25}
+FINE = {"name": "fine", "period": 25e-9, "speed": 0, "slope": 2 * np.pi * 61 / 128 / 25e-9 * FULL_SCALE}
 FAST = {"name": "fast", "period": 6.25e-9, "speed": 1, "slope": None}
 
 
@@ -49,27 +54,30 @@ class Stimulus:
         self.points.append((at, self.points[-1][1]))
         self.points.append((at + edge, value))
 
-    def level(self, value, kind="level"):
+    def level(self, value, kind="level", boost=None):
+        # with boost, the input moves after the last read and before this track phase
+        if boost is not None:
+            self.jump(self.start - 0.03 * self.period, boost)
         # the step in track sets the settling of the switch; it comes after the boost has settled
-        self.jump(self.start + 0.06 * self.period, value - STEP)
+        self.jump(self.start + BOOSTED * self.period, value - STEP)
         self.jump(self.start + 0.2 * self.period, value)
         self.cycles.append((kind, value, 0.0))
 
     def ramp(self, value, slope, before=2e-9, after=1e-9):
         edge = self.start + self.period / 2 + EDGE / 2
-        self.jump(self.start + 0.06 * self.period, value - slope * before)
+        self.jump(self.start + BOOSTED * self.period, value - slope * before)
         self.points.append((edge - before, value - slope * before))
         self.points.append((edge + after, value + slope * after))
         self.cycles.append(("ramp", value, slope))
 
     def hold_step(self, value, step):
-        self.jump(self.start + 0.06 * self.period, value)
+        self.jump(self.start + BOOSTED * self.period, value)
         self.jump(self.start + 0.6 * self.period, value + step, edge=100e-12)
         self.cycles.append(("hold_step", value, step))
 
     def charge(self, value, charge, width):
         """A known charge pushed into outp and drawn from outn early in hold"""
-        self.jump(self.start + 0.06 * self.period, value)
+        self.jump(self.start + BOOSTED * self.period, value)
         self.probe = (self.start + 0.6 * self.period, width, charge / width)
         self.cycles.append(("charge", value, charge))
 
@@ -85,23 +93,30 @@ class Stimulus:
 
 
 def stimulus(mode):
-    """Levels and ramps, each measured once after a cycle at its own level and once after a cycle
-    at the mirrored level, as in a record near Nyquist, where each sample follows one of the
-    other sign and the input moves far in track after the gate node is boosted."""
+    """Levels and ramps, each measured with the input where it was when the gate node was
+    boosted, and after a sample at either end of the range with the boost there or at the level,
+    so that the step from the last sample and the move since the boost each vary apart from the
+    input itself."""
     stim = Stimulus(mode["period"])
     for _ in range(SETTLE):
         stim.level(VCM, "settle")
+    ends = (LEVELS[-1], LEVELS[0])
+    slopes = (mode["slope"], -mode["slope"]) if mode["slope"] else ()
     for value in LEVELS:
-        other = 2 * VCM - value
         stim.level(value, "first")
+        for slope in slopes:
+            stim.level(value)
+            stim.ramp(value, slope)
         stim.level(value)
-        stim.level(other, "other")
-        stim.level(value, "alternate")
-        if mode["slope"]:
-            stim.level(other, "other")
-            stim.ramp(value, mode["slope"])
-            stim.level(other, "other")
-            stim.ramp(value, -mode["slope"])
+        for end in ends:
+            stim.level(end, "other")
+            stim.level(value, "alternate")
+            stim.level(end, "other")
+            stim.level(value, "alternate", boost=value)
+        for slope in slopes:
+            for end in ends:
+                stim.level(end, "other")
+                stim.ramp(value, slope)
     stim.level(VCM, "steady")
     stim.hold_step(VCM, HOLD_STEP)
     stim.level(VCM, "steady")
@@ -182,7 +197,7 @@ class Record:
 
     def boost_input(self, number, source):
         """The source when the gate node is boosted, early in the cycle's track phase"""
-        return self.at(source, (number + 0.03) * self.period)
+        return self.at(source, (number + BOOSTED / 2) * self.period)
 
     def lag(self, node, reference, start, stop):
         """Area between a node's settled value and its step response, over the step"""
@@ -200,6 +215,19 @@ def pooled(points, degree):
     return np.polyfit(levels - VCM, values, degree)[::-1]
 
 
+def solve(rows, values):
+    rows = np.array(rows, dtype=float)
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise MeasureError(f"{len(rows)} cycles do not set {rows.shape[1]} coefficients")
+    return list(np.linalg.lstsq(rows, np.array(values), rcond=None)[0])
+
+
+def pedestal(found, level, moved, step):
+    x = level - VCM
+    return (polynomial(found["pedestal"], level) + found["memory"] * step
+            + moved * (found["boost"][0] + found["boost"][1] * x + found["boost"][2] * x * x))
+
+
 def polynomial(coefficients, level):
     return sum(c * (level - VCM) ** k for k, c in enumerate(coefficients))
 
@@ -208,29 +236,26 @@ def analyse(record, mode):
     period = record.period
     found = {}
 
-    # settled pedestal early in hold, and the drift to the read instant
-    steady = []
+    # drift from early in hold to the read instant
     drift = []
-    for number, source, _, output, level, _ in record.cycles("level"):
-        source_value, early = record.sample(number, source, output)
-        _, late = record.sample(number, source, output, clocked.HOLD)
-        steady.append((source_value, early - source_value))
+    for number, source, _, output, _, _ in record.cycles("level"):
+        early = record.sample(number, source, output)[1]
+        late = record.sample(number, source, output, clocked.HOLD)[1]
         drift.append((late - early) / ((clocked.HOLD - EARLY) * period))
-    found["steady"] = pooled(steady, 3)
     found["drift"] = float(np.mean(drift))
 
-    # the input's move since the gate node was boosted (d) changes the switch's VGS: alternate
-    # against settled cycles give the pedestal's share of it, and the pedestal keeps the rest
-    moves, extra, alternate = [], [], []
-    for number, source, _, output, level, _ in record.cycles("alternate"):
-        source_value, early = record.sample(number, source, output)
-        moved = source_value - record.boost_input(number, source)
-        alternate.append((source_value, early - source_value, moved))
-        moves.append(moved)
-        extra.append(early - source_value - polynomial(found["steady"], source_value))
-    moves, extra = np.array(moves), np.array(extra)
-    found["boost"] = float(np.dot(moves, extra) / np.dot(moves, moves))
-    found["pedestal"] = pooled([(value, error - found["boost"] * moved) for value, error, moved in alternate], 3)
+    # pedestal against the input at the edge (x) and its move since the gate node was boosted (d):
+    # p(x) + d (b0 + b1 x + b2 x^2)
+    rows, values = [], []
+    for kind in ("first", "level", "alternate"):
+        for number, source, _, output, _, _ in record.cycles(kind):
+            source_value, early = record.sample(number, source, output)
+            x, moved = source_value - VCM, source_value - record.boost_input(number, source)
+            step = source_value - record.sample(number - 1, source, output)[0]
+            rows.append([x ** k for k in range(PEDESTAL_DEGREE + 1)] + [moved, moved * x, moved * x * x, step])
+            values.append(early - source_value)
+    coefficients = solve(rows, values)
+    found["pedestal"], found["boost"], found["memory"] = coefficients[:-4], coefficients[-4:-1], coefficients[-1]
 
     # settling of the top plate to the step in track: area from the source to the pin and to the top
     window = min(4e-9, 0.25 * period)
@@ -269,24 +294,28 @@ def analyse(record, mode):
 
 
 def sampling_delay(record, found, lag):
-    """Delay from clk's falling edge to the sample, from held values of ramps through the edge.
+    """Delay from clk's falling edge to the sample, from held values of ramps through the edge:
+    delay(x) + d (c0 + c1 x + c2 x^2), with d the input's move since the gate node was boosted.
 
-    A ramp of slope s is held at u + (delay - lag) s + pedestal(u), and the input's move after the
-    sample reaches the held node through the feedthrough gain.
+    A ramp of slope s is held at u + (delay - lag) s + pedestal(u, d), and the input's move after
+    the sample reaches the held node through the feedthrough gain.
     """
-    shifts = {}
+    rows, values = [], []
     for number, source, _, output, level, slope in record.cycles("ramp"):
         edge = record.edges[number]
         source_value, early = record.sample(number, source, output)
-        moved = record.at(source, edge + EARLY * record.period) - source_value
+        moved_after = record.at(source, edge + EARLY * record.period) - source_value
         moved = source_value - record.boost_input(number, source)
-        error = early - source_value - polynomial(found["pedestal"], source_value) - found["boost"] * moved
-        shift = (error - found["feedthrough"] * moved) / slope
+        step = source_value - record.sample(number - 1, source, output)[0]
+        error = early - source_value - pedestal(found, source_value, moved, step)
+        shift = (error - found["feedthrough"] * moved_after) / slope
         for _ in range(2):
             delay = shift + polynomial(lag, source_value)
-            shift = (error - found["feedthrough"] * (moved - slope * delay)) / slope
-        shifts.setdefault(round(level, 6), []).append(shift)
-    return [(level, float(np.mean(values)) + polynomial(lag, level)) for level, values in shifts.items()]
+            shift = (error - found["feedthrough"] * (moved_after - slope * delay)) / slope
+        x = source_value - VCM
+        rows.append([x ** k for k in range(DELAY_DEGREE + 1)] + [moved, moved * x, moved * x * x])
+        values.append(shift + polynomial(lag, source_value))
+    return solve(rows, values)
 
 
 def fit(workdir, header, netlist, temperature, vdd, corner):
@@ -308,7 +337,7 @@ def fit(workdir, header, netlist, temperature, vdd, corner):
     lag = [RSOURCE * (cin + cfine) + ron[0] * cfine] + [c * cfine for c in ron[1:]]
 
     record = Record(workdir / "fit_fine.raw", FINE, stimuli["fine"])
-    delay = pooled(sampling_delay(record, fine, lag), 2)
+    delay = sampling_delay(record, fine, lag)
 
     # the pedestal is read early in hold; the model applies it at the sample and drifts from there
     for found, mode in ((fine, FINE), (fast, FAST)):
@@ -317,9 +346,10 @@ def fit(workdir, header, netlist, temperature, vdd, corner):
     params = {
         "corner": corner, "vdd": vdd, "temperature": temperature, "rsource": RSOURCE, "vcm": VCM,
         "cfine": cfine, "cfast": cfast, "cin": cin,
-        "ron": list(ron), "delay": list(delay),
+        "ron": list(ron), "delay": list(delay[:-3]), "delay_boost": list(delay[-3:]),
         "pedestal_fine": list(fine["pedestal"]), "pedestal_fast": list(fast["pedestal"]),
-        "boost_fine": fine["boost"], "boost_fast": fast["boost"],
+        "boost_fine": list(fine["boost"]), "boost_fast": list(fast["boost"]),
+        "memory_fine": fine["memory"], "memory_fast": fast["memory"],
         "feedthrough_fine": fine["feedthrough"], "feedthrough_fast": fast["feedthrough"],
         "drift_fine": fine["drift"], "drift_fast": fast["drift"],
     }
@@ -337,10 +367,10 @@ def write(params, path):
     path.with_suffix(".json").write_text(json.dumps(params, indent=1) + "\n")
     overrides = [f".vdd({params['vdd']:.6g})", f".temperature({params['temperature']:.6g})",
                  f".rsource({params['rsource']:.6g})", f".vcm({params['vcm']:.6g})"]
-    for name in ("cfine", "cfast", "cin", "boost_fine", "boost_fast", "feedthrough_fine",
+    for name in ("cfine", "cfast", "cin", "memory_fine", "memory_fast", "feedthrough_fine",
                  "feedthrough_fast", "drift_fine", "drift_fast"):
         overrides.append(f".{name}({params[name]:.9g})")
-    for name in ("ron", "delay", "pedestal_fine", "pedestal_fast"):
+    for name in ("ron", "delay", "delay_boost", "pedestal_fine", "pedestal_fast", "boost_fine", "boost_fast"):
         for k, value in enumerate(params[name]):
             overrides.append(f".{name}{k}({value:.9g})")
     path.with_suffix(".svh").write_text(

@@ -25,21 +25,38 @@ module peptrack #(
     parameter real delay0 = 142e-12,
     parameter real delay1 = -20.7e-12,
     parameter real delay2 = 1.6e-12,
+    parameter real delay3 = 0.0,
+    parameter real delay4 = 0.0,
 
     // pedestal at the sampling instant, V
     parameter real pedestal_fine0 = -18.3e-3,
     parameter real pedestal_fine1 = -6.15e-3,
     parameter real pedestal_fine2 = 0.24e-3,
     parameter real pedestal_fine3 = -0.18e-3,
+    parameter real pedestal_fine4 = 0.0,
+    parameter real pedestal_fine5 = 0.0,
     parameter real pedestal_fast0 = -49.6e-3,
     parameter real pedestal_fast1 = -26.7e-3,
     parameter real pedestal_fast2 = 2.6e-3,
     parameter real pedestal_fast3 = 0.37e-3,
+    parameter real pedestal_fast4 = 0.0,
+    parameter real pedestal_fast5 = 0.0,
 
-    // pedestal per volt that the input moves in track after the gate node is boosted, which
-    // changes the switch's VGS
-    parameter real boost_fine = -1.1e-3,
-    parameter real boost_fast = -2.3e-3,
+    // the input's move in track after the gate node is boosted (d) changes the switch's VGS;
+    // delay and pedestal gain d (c0 + c1 x + c2 x^2)
+    parameter real delay_boost0 = 0.0,
+    parameter real delay_boost1 = 0.0,
+    parameter real delay_boost2 = 0.0,
+    parameter real boost_fine0 = -0.30e-3,
+    parameter real boost_fine1 = 0.0,
+    parameter real boost_fine2 = 0.0,
+    parameter real boost_fast0 = -0.63e-3,
+    parameter real boost_fast1 = 0.0,
+    parameter real boost_fast2 = 0.0,
+
+    // share of the step between samples that stays on the held node
+    parameter real memory_fine = 0.0,
+    parameter real memory_fast = 0.0,
 
     // hold mode: input feedthrough gain and drift, V/s
     parameter real feedthrough_fine = 2.1e-3,
@@ -80,6 +97,7 @@ module peptrack #(
   real sampled_input[SIDES];
   real edge_input[SIDES];
   real boost_input[SIDES];
+  real last_edge_input[SIDES];
   real held[SIDES];
   real last_time;
   integer random_state;
@@ -108,17 +126,23 @@ module peptrack #(
     return rsource * (cin + capacitance()) + ron(level) * capacitance();
   endfunction
 
-  // delay(x) = delay0 + delay1 x + delay2 x^2
-  function automatic real sampling_delay(real level);
+  // delay(x, d) = delay0 + delay1 x + ... + delay4 x^4 + d (c0 + c1 x + c2 x^2)
+  function automatic real sampling_delay(real level, real moved);
     real x = level - vcm;
-    return delay0 + delay1 * x + delay2 * x * x;
+    return delay0 + x * (delay1 + x * (delay2 + x * (delay3 + x * delay4)))
+        + moved * (delay_boost0 + x * (delay_boost1 + x * delay_boost2));
   endfunction
 
-  // pedestal(x, d) = p0 + p1 x + p2 x^2 + p3 x^3 + b d
+  // pedestal(x, d) = p0 + p1 x + ... + p5 x^5 + d (b0 + b1 x + b2 x^2)
   function automatic real pedestal(real level, real moved);
     real x = level - vcm;
-    if (fast) return pedestal_fast0 + x * (pedestal_fast1 + x * (pedestal_fast2 + x * pedestal_fast3)) + boost_fast * moved;
-    return pedestal_fine0 + x * (pedestal_fine1 + x * (pedestal_fine2 + x * pedestal_fine3)) + boost_fine * moved;
+    if (fast)
+      return pedestal_fast0 + x * (pedestal_fast1 + x * (pedestal_fast2 + x * (pedestal_fast3
+          + x * (pedestal_fast4 + x * pedestal_fast5))))
+          + moved * (boost_fast0 + x * (boost_fast1 + x * boost_fast2));
+    return pedestal_fine0 + x * (pedestal_fine1 + x * (pedestal_fine2 + x * (pedestal_fine3
+        + x * (pedestal_fine4 + x * pedestal_fine5))))
+        + moved * (boost_fine0 + x * (boost_fine1 + x * boost_fine2));
   endfunction
 
   function automatic real gaussian();
@@ -189,7 +213,9 @@ module peptrack #(
     real value = held_node[side];
     if (!tracking[side]) return;
     if (known[side] && span > 0.0) value = follow(held_node[side], input_now[side], slope[side], span);
-    held[side] = value + pedestal(edge_input[side], edge_input[side] - boost_input[side]);
+    held[side] = value + pedestal(edge_input[side], edge_input[side] - boost_input[side])
+        + (fast ? memory_fast : memory_fine) * (edge_input[side] - last_edge_input[side]);
+    last_edge_input[side] = edge_input[side];
     if (noise) held[side] += gaussian() * $sqrt(BOLTZMANN * (temperature + 273.15) / capacitance());
     sampled_at[side] = time_now;
     sampled_input[side] = level;
@@ -208,6 +234,7 @@ module peptrack #(
       input_now[side] = vcm;
       slope[side] = 0.0;
       boost_input[side] = vcm;
+      last_edge_input[side] = vcm;
     end
     outp = unknown();
     outn = unknown();
@@ -259,13 +286,13 @@ module peptrack #(
 
   always @(negedge clk) begin
     track_p = tracks;
-    #(1e12 * sampling_delay(vinp));
+    #(1e12 * sampling_delay(vinp, vinp - boost_input[0]));
     if (track_p == tracks) sample(0);
   end
 
   always @(negedge clk) begin
     track_n = tracks;
-    #(1e12 * sampling_delay(vinn));
+    #(1e12 * sampling_delay(vinn, vinn - boost_input[1]));
     if (track_n == tracks) sample(1);
   end
 
