@@ -28,9 +28,11 @@ pending:
 
 test: unit signoff pending
 
+# the kit's PCell library writes fixed file names into the temporary folder, so
+# layout builds that run side by side (the faults' copies) each get their own
 gds:
-	mkdir -p $(LAYOUT)
-	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/peptrack_core.py
+	mkdir -p $(LAYOUT)/tmp
+	TMPDIR=$(abspath $(LAYOUT)/tmp) KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/peptrack_core.py
 
 # the kit's LVS exits 0 on a mismatch, so its verdict is read from the log
 layout: gds

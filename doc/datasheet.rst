@@ -180,11 +180,10 @@ Results
 -------
 
 Every figure in the two tables of rows below is from one run, called the CI run
-here. It is the ``.ci/run`` of 2026-12-24 on a clean clone of commit 96c237e,
+here. It is the ``.ci/run`` of 2026-12-25 on a clean clone of commit cb97958,
 which ran ``signoff run`` on ``signoff/peptrack.toml`` and
-``signoff/peptrack_core.toml``.
-The commits after it up to afc6bc7 change no cell, bench, layout script or
-limit. The view is the netlist that the figure was simulated on:
+``signoff/peptrack_core.toml``. The view is the netlist that the figure was
+simulated on:
 
 - extracted core: the drawn peptrack_core as Magic extracts it, with the clock
   generator on its schematic. Every bench of the whole cell uses this view.
@@ -215,71 +214,71 @@ These rows are locked in ``signoff/peptrack.limits.toml`` and
      - Run
    * - function_typical: held error from power-up, fine mode
      - at most 10 mV
-     - 4.29 mV
+     - 4.10 mV
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - function: held error from power-up, fine mode
      - at most 10 mV
-     - 4.29 mV
-     - 4.20 mV
-     - 4.29 mV
+     - 4.10 mV
+     - 4.11 mV
+     - 3.81 mV
      - extracted core
      - CI run
    * - vgs_spread: switch VGS over 0.35 to 0.85 V, whole cell
      - at most 100 mV
-     - 46.1 mV
-     - 52.1 mV
-     - 66.0 mV
+     - 55.4 mV
+     - 81.9 mV
+     - 88.0 mV
      - extracted core
      - CI run
    * - core_vgs_spread: switch VGS over 0.35 to 0.85 V, core alone
      - at most 100 mV
-     - 44.7 mV
-     - 45.9 mV
-     - 65.7 mV
+     - 55.0 mV
+     - 73.3 mV
+     - 87.6 mV
      - extracted core
      - CI run
    * - sfdr_fine: SFDR, fine mode, 19.0625 MHz
      - at least 66 dBc
-     - 100.1 dBc
-     - 95.2 dBc
-     - 91.7 dBc
+     - 98.9 dBc
+     - 92.5 dBc
+     - 87.0 dBc
      - extracted core
      - CI run
    * - sfdr_fine_stretch: the same figure (stretch row, gates nothing)
      - at least 72 dBc
-     - 100.1 dBc
-     - 95.2 dBc
-     - 91.7 dBc
+     - 98.9 dBc
+     - 92.5 dBc
+     - 87.0 dBc
      - extracted core
      - CI run
    * - sfdr_fast: SFDR, fast mode, 71.25 MHz
      - at least 56 dBc
-     - 74.8 dBc
-     - 65.9 dBc
-     - 76.8 dBc
+     - 74.0 dBc
+     - 65.7 dBc
+     - 73.7 dBc
      - extracted core
      - CI run
    * - noise_fine: sampled differential noise, fine mode, 85 C (estimate)
      - at most 110 uV rms
      - 96.1 uV
-     - 89.4 uV
+     - 91.0 uV
      - 100.6 uV
      - extracted core
      - CI run
    * - psr_fine: rejection of 10 MHz ripple on vdd, fine mode, 10 mismatch
        samples
      - at least 40 dB
-     - 55.1 to 56.7 dB
+     - 53.0 to 55.0 dB
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - psr_fast: the same in fast mode
      - at least 40 dB
-     - 55.2 to 56.8 dB
+     - 54.3 to 56.5 dB
      - not a corner of this row
      - not a corner of this row
      - extracted core
@@ -287,41 +286,42 @@ These rows are locked in ``signoff/peptrack.limits.toml`` and
    * - pedestal_fine: differential pedestal, fine mode, mean plus and minus
        3 sigma of 30 mismatch samples
      - within 2 mV
-     - -0.16 to 0.17 mV
+     - -0.15 to 0.17 mV
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - overstress: largest \|VGS\|, \|VGD\| or \|VDS\| at 1.32 V, both modes
      - at most 1.40 V
-     - 1.424 V, not met
-     - 1.442 V, not met
-     - 1.415 V, not met
+     - 1.395 V
+     - 1.3995 V
+     - 1.388 V
      - extracted core
      - CI run
    * - power_fine: supply power, fine mode, full-scale input
      - at most 200 uW
-     - 21.5 uW
+     - 24.4 uW
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - power_fast: supply power, fast mode, full-scale input
      - at most 600 uW
-     - 85.8 uW
+     - 97.2 uW
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - model_agreement: model's fine-mode SFDR against the transistors'
      - within 3 dB
-     - not yet run
-     - not yet run
-     - not yet run
+     - 2.6 dB
+     - 3.3 dB, not met
+     - 1.9 dB
      - model and extracted core
-     - not yet run
+     - CI run
 
-Every row but overstress and model_agreement is met. The SFDR rows take 128
+Every row but model_agreement is met. The overstress row is met by 0.5 mV at
+ss. The SFDR rows take 128
 held samples after 4 settling cycles into a coherent FFT with no window. SFDR is
 the fundamental over the largest other bin, DC excluded.
 
@@ -354,23 +354,23 @@ project's CI as the specification's rows do.
      - Run
    * - gap_fall: phi1 falling to phi2 rising
      - 100 to 400 ps
-     - 185 ps
-     - 303 ps
-     - 132 ps
+     - 221 ps
+     - 353 ps
+     - 160 ps
      - schematic
      - CI run
    * - gap_rise: phi2 falling to phi1 rising
      - 100 to 400 ps
-     - 237 ps
-     - 385 ps
-     - 167 ps
+     - 242 ps
+     - 388 ps
+     - 171 ps
      - schematic
      - CI run
    * - start_states: fast-mode SFDR spread over four start states
      - at most 1 dB
-     - 0.14 dB
-     - 0.04 dB
-     - 0.13 dB
+     - 0.09 dB
+     - 0.05 dB
+     - 0.06 dB
      - extracted core
      - CI run
    * - bottom_plates: lowest voltage of a disabled bottom plate, fast mode
@@ -396,11 +396,11 @@ project's CI as the specification's rows do.
      - CI run
    * - the model's own fine-mode SFDR
      - at least 66 dBc
-     - not yet run
-     - not yet run
-     - not yet run
+     - 96.4 dBc
+     - 89.2 dBc
+     - 88.9 dBc
      - model
-     - not yet run
+     - CI run
 
 The gap rows keep M8 and M1 from conducting together (short end) and keep
 track time in fast mode (long end), and come from the clock generator's own
@@ -408,7 +408,7 @@ bench. Hold-mode feedthrough is the change of the held value against a 0.5 V
 differential input step in hold. Its -40 dB bound keeps a full-scale step within
 the 1% of full scale that the function rows allow. The model's own SFDR row
 holds the model to the specification's 66 dBc, so that a slip in a block moves
-a checked figure of the model. It is added with the model bench.
+a checked figure of the model.
 
 Other figures
 ~~~~~~~~~~~~~
@@ -423,21 +423,21 @@ These figures gate nothing.
      - Value
      - Source
    * - Fast-mode SFDR with the held value read at 0.15 of the period, ss
-     - 71.0 dBc
+     - 70.4 dBc
      - CI run
    * - Sidebands of 20 mV, 10 MHz ripple on vdd with the 71.25 MHz tone, fast
        mode, below the ripple, 10 mismatch samples at tt
-     - 33.7 to 34.4 dB
+     - 32.5 to 33.3 dB
      - CI run
    * - Weakest crossing of the specification's ranges: fast-mode SFDR at ss
-       with bcs passives
+       with bcs passives, before the overstress redesign (not rerun since)
      - 62.9 dBc
      - ``doc/runs.rst``
    * - Drawn core, one side
      - 80.06 by 40.53 um, 3245 um2
      - ``make gds``, bounding box
    * - Extracted wiring on the switch's gate node and on the held node
-     - 12.3 fF and 106 fF
+     - 13.9 fF and 106 fF
      - ``make layout``
 
 With the tone the rejection is about 20 dB lower than with a DC input, because
@@ -457,33 +457,75 @@ gates of the sampling switch, M8, M9 and M10 sit on the boosted node, about
 the inversion layer under each gate screens the oxide from the substrate while
 the device conducts. M4's drain is on the same node, so its drain-bulk junction
 is above the 1.6 V limit in track. That is a junction voltage, which no
-inversion layer screens, and no row of the specification counts it. One run of the stress bench with the models'
-check on (SWSOA = 1) is recorded in ``doc/runs.rst``.
+inversion layer screens, and no row of the specification counts it. One run of
+the stress bench with the models' check on (SWSOA = 1), before the overstress
+redesign, is recorded in ``doc/runs.rst``.
 
-The overstress row itself is not met. At ss and 1.32 V the largest voltage is
-1.442 V, across M4 of the n side with a 0.9 V input. M6 of both sides reaches
-1.429 V at each start of track, while CB's bottom plate dips below ground, and
-the clock generator's lightly loaded nodes reach 1.431 V on the 50 ps clock
-edge.
+The overstress row is met with little margin. At ss and 1.32 V the largest
+voltage is 1.3995 V, across the pull-down of the clock generator's pre-driver
+(xpre1) as the bench clock's 50 ps edge couples into its lightly loaded nodes.
+The driver's worst devices reach 1.382 V (M6 against CB's bottom-plate dip at
+each start of track), and the bank's 1.362 V.
+
+Behavioural model
+-----------------
+
+``model/peptrack.sv`` is a real-number SystemVerilog model of the whole cell
+with the top cell's ports (vinp, vinn, outp and outn as reals, clk and spd as
+logic). Supplies, corner and fitted coefficients are parameters. Each side
+follows these equations, where u is the source voltage of the side, x = u -
+0.6 V, d the move of u since clk rose (when the gate node is boosted) and C
+the held capacitance of the mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Quantity
+     - Equation
+   * - Tracking (clk high)
+     - dv/dt = (u - v) / tau, with tau = rsource (cin + C) + Ron(x) C and
+       Ron(x) = r0 + r1 x + r2 x^2
+   * - Sampling instant
+     - clk's falling edge plus delay(x, d) = d0 + d1 x + d2 x^2 + d (c0 + c1 x
+       + c2 x^2)
+   * - Held value
+     - v at the sampling instant, plus pedestal(x, d) = p0 + p1 x + p2 x^2 +
+       p3 x^3 + d (b0 + b1 x + b2 x^2), plus m times the step of u between
+       this sample and the last, plus kT/C noise
+   * - Hold (clk low)
+     - out = held + drift (t - ts) + g (u(t) - u(ts))
+
+``model/fit.py`` takes every coefficient at one corner from transient runs of
+the whole cell with the extracted core: the settling of a 10 mV step in track
+at 0.35, 0.6 and 0.85 V (Ron and cin), a known charge pushed into the held
+nodes in hold (C), dc levels and ramps at the specification's tone's slope
+through the sampling edge at seven levels, each after samples and boosts at
+the same level and at either end of the range (pedestal, memory and delay),
+and steps in hold (g and drift). The model bench runs the fit, the model in
+Icarus and the transistors on the 128-point fine-mode record, and prints the
+model's SFDR and its difference from the transistors'. The model runs without
+its kT/C noise there, because at ss one seed's largest noise bin lies above the
+third harmonic (``doc/runs.rst``). An unknown spd, an unknown clk or a held
+node that has not tracked for 20 time constants since power-up gives an unknown
+output (not a number). ``model/check.sv`` checks power-up, both modes, a mode
+change and two resets (clk held high) against the model's own equations and
+the specification's 10 mV function limit, and fails on any unknown output
+after a reset.
 
 Curves
 ------
 
 The curves were made by ``python3 doc/plots.py``, which reads the raw files of
-signoff runs with the project's measurement package (``measure/``) and writes
-``doc/plots/``. They are not from the CI run. They come from ``signoff sim``
-runs of commit afc6bc7 on 2026-12-25, one a bench at all three corners, each
-simulating the extracted core with the clock generator's schematic:
+a signoff run with the project's measurement package (``measure/``) and writes
+``doc/plots/``. They come from the CI run (commit cb97958), after its model
+spectra files had been rewritten in dBc against the fundamental by
+``model/compare.py``'s own ``write_spectra`` from the run's records, since the
+run's files held the same levels with the opposite sign:
 
 .. code-block:: sh
 
-   make gds
-   signoff sim signoff/peptrack.toml boost
-   signoff sim signoff/peptrack.toml sfdr_fast
-   signoff sim signoff/peptrack.toml feedthrough
-   signoff sim signoff/peptrack.toml sfdr_fine
-   python3 doc/plots.py build/signoff/peptrack.sim.sfdr_fine build/signoff/peptrack.sim.sfdr_fast \
-       build/signoff/peptrack.sim.boost build/signoff/peptrack.sim.feedthrough
+   python3 doc/plots.py CLONE/build/signoff/peptrack --gds CLONE/build/layout/peptrack_core.gds
 
 ``doc/plots/sources.txt`` lists the run folder of each plot. The script checks
 every SFDR, VGS spread and feedthrough that it computes against the run's
@@ -496,30 +538,28 @@ agree with the CI run's to the digits given in the tables. After a whole
 .. figure:: plots/spectrum_fine.png
 
    Fine-mode spectrum at tt on the extracted core, from
-   ``signoff sim signoff/peptrack.toml sfdr_fine``: 128 held samples of the
+   the ``sfdr_fine`` bench: 128 held samples of the
    19.0625 MHz tone at 40 MS/s, read at 0.45 of the period.
 
 .. figure:: plots/spectrum_fast.png
 
    Fast-mode spectrum at tt on the extracted core, from
-   ``signoff sim signoff/peptrack.toml sfdr_fast``: 128 held samples of the
+   the ``sfdr_fast`` bench: 128 held samples of the
    71.25 MHz tone at 160 MS/s, read at 0.45 of the period.
 
 .. figure:: plots/vgs.png
 
    Gate-source voltage of the sampling switch late in each track phase against
    the input, both sides, at tt, ss and ff on the extracted core, from
-   ``signoff sim signoff/peptrack.toml boost`` (fast mode, the input stepped
+   the ``boost`` bench (fast mode, the input stepped
    from 0.35 to 0.85 V). The figure at the right of each curve is its spread.
-   At ss the p side's point at 0.35 V comes from the first counted track
-   phase, the third after power-up, and lies 11 mV under the n side's.
+   The first counted point is the third track phase after power-up.
 
 .. figure:: plots/sfdr_read.png
 
    SFDR against the instant at which the held value is read, from 0.05 to 0.45
    of the period after the sampling edge, at tt, ss and ff on the extracted
-   core, from the raw files of ``signoff sim signoff/peptrack.toml sfdr_fine``
-   and ``sfdr_fast``. The dashed line is the read instant of the rows, the
+   core, from the raw files of the ``sfdr_fine`` and ``sfdr_fast`` benches. The dashed line is the read instant of the rows, the
    solid line the comparator's fire instant and the dotted line the
    specification's limit. The shaded part lies before the output is valid
    (1 ns after the sampling edge).
@@ -527,7 +567,7 @@ agree with the CI run's to the digits given in the tables. After a whole
 .. figure:: plots/feedthrough.png
 
    Hold-mode feedthrough at tt on the extracted core, from
-   ``signoff sim signoff/peptrack.toml feedthrough``. The moving record steps
+   the ``feedthrough`` bench. The moving record steps
    the differential input from +0.25 to -0.25 V between 0.1 and 0.46 of the
    period after each sampling edge, and the static record holds it at +0.25 V.
    The lower panels show the differential output of the moving record less
@@ -537,36 +577,33 @@ agree with the CI run's to the digits given in the tables. After a whole
 .. figure:: plots/layout.png
 
    The drawn core (one side), built by ``make gds`` from
-   ``layout/peptrack_core.py`` at commit afc6bc7 and drawn with the kit's
+   ``layout/peptrack_core.py`` at commit cb97958 and drawn with the kit's
    KLayout layer properties. CB is on the left, the driver and the switch in
    the middle, and the bank of four units on the right.
 
-The model's spectrum beside the transistors' is not shown yet, because the
-model bench has not run. ``doc/plots.py`` draws it from
-``spec/model/CORNER/model_spectrum.csv`` once that file exists, and says so
-when it does not.
+.. figure:: plots/model_spectrum.png
+
+   The model's fine-mode spectrum (orange) beside the transistors' (blue) at
+   tt, ss and ff, from the model bench: the 128-point record of the 19.0625
+   MHz tone, the model fitted at each corner and run without kT/C noise. The
+   model's floor lies near -170 dBc because it is noiseless, and the
+   transistors' near -130 dBc is the simulator's own error.
 
 What is open
 ------------
 
 ``signoff/pending`` lists every open item. In plain words:
 
-- The overstress row is missed by 15 to 42 mV at every corner. M4, M6 and the
-  clock generator's lightly loaded nodes are over, and the five attempts so far
-  are in ``doc/design_notes.rst``. The redesign waits until the rest of the
-  specification is built.
-- The behavioural model, its fit, its Icarus bench with the reset test and its
-  command bench are not built, so model_agreement and the model's own SFDR row
-  have no figure, and ``make model`` and ``make spectra`` stop with a message.
-- Two planned faults are not added yet. The switch-width slip comes with the
-  model, whose own figure it must move, and M4 at M3's width comes once the
-  overstress row is met.
-- The clock generator's feedback fault is a listed miss. With the slip, the gap
-  from phi1 falling to phi2 rising is still 106 ps at ff, above the 100 ps bound,
-  so gap_fall does not catch it. The design is not changed to make it visible.
-- The noise bench's integral to 1000 GHz lies 2.8 to 3.1% above the integral to
+- model_agreement is missed at ss by 0.3 dB: the model reads 89.2 dBc where
+  the transistors read 92.5 dBc, a difference of 3.3 dB against the 3 dB
+  limit. At ss the model's third harmonic has the transistors' phase but is
+  too large. Ten fits are recorded in ``doc/design_notes.rst``. The row is
+  met at tt (2.6 dB) and ff (1.9 dB).
+- The switch-width slip does not move the model's own SFDR row: with the
+  switch at 2 um for 20 um the model's figure moves from 89.2 to 88.0 dBc at
+  ss, which still meets 66 dBc. The slip is caught on transistors by the
+  fast-mode SFDR row, and the model's row stays a listed miss.
+- The noise bench's integral to 1000 GHz lies 2.8 to 3.0% above the integral to
   100 GHz on the extracted core (98.8 against 96.1 uV at tt), outside the 2%
   that the design review asks of the three upper limits. Both are below the
   110 uV limit.
-- The curves above come from ``signoff sim`` runs, not from the CI run, and
-  will be remade from the next whole ``signoff run``.

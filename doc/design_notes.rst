@@ -455,7 +455,24 @@ move, and refuses a record that holds a value that is not a number.
 The switch's width slip is not caught by the model's own row
 ------------------------------------------------------------
 
-With the switch typed as 2 um for 20 um in both views, the fit gives an
-on-resistance of 667 ohm at ss and the model's fine-mode figure falls from
-99.3 to 87.2 dBc, which still meets the 66 dBc row. The fault stays in as a
-listed miss on that row, and the transistor row ``sfdr_fast`` is its catch.
+With the switch typed as 2 um for 20 um in both views, the fit of attempt 1
+gave an on-resistance of 667 ohm at ss, and the model's fine-mode figure fell
+from 99.3 to 87.2 dBc. With the redesigned core and the fit of attempt 10 it
+moves only from 89.2 to 88.0 dBc at ss (a hand run of the fit on the patched
+copy's extraction). Both meet the 66 dBc row, so the fault stays in as a listed
+miss on that row, and the transistor row ``sfdr_fast`` is its catch (53.6 dBc
+at ss before the redesign). The fit's ramps start 2 ns before the edge and its
+settling window is 4 ns, about 2.5 and 5 time constants of the slipped switch,
+so the fit reads that switch only roughly.
+
+Layout builds side by side
+--------------------------
+
+In the first ``.ci/run`` with four layout faults, two of the faults' builds
+(``make gds`` in their own copies) stopped with FileNotFoundError on
+``/tmp/ptap1_code_pre.py`` and ``/tmp/via_stack_code_pre.py``. The kit's PCell
+library writes each preprocessed PCell module under a fixed name in the
+temporary folder and removes it after loading, so builds that run at the same
+time delete each other's files. ``make gds`` now gives klayout a temporary
+folder inside the build folder (TMPDIR), and five builds run side by side in
+separate copies all completed.

@@ -161,8 +161,13 @@ listed in ``runs.rst`` with their commands.
      - A model fitted to the replica in ``boost`` would not follow a slip in
        the drawn switch.
      - blocking for the model's fault
-     - The model takes Ron from the core itself.
-     - Open with the model in ``signoff/pending``.
+     - ``model/fit.py`` takes Ron from the settling of the core's own top
+       plate at 0.35, 0.6 and 0.85 V, with the extracted core. With the
+       switch's width slipped, the fit reads 667 ohm, but the model's own
+       figure moves only from 89.2 to 88.0 dBc at ss, so the model's row does
+       not catch the slip and the transistor row ``sfdr_fast`` does.
+     - Faults ``switch_width_slip`` (caught) and ``switch_width_slip_model``
+       (a listed miss in ``signoff/pending``).
    * - DR18
      - A fault on overstress cannot count while that row fails, and a short
        of M4 crashes the stress bench.
@@ -183,5 +188,6 @@ listed in ``runs.rst`` with their commands.
      - A noisy model compared with silent transistors would pass or fail by
        the seed.
      - risk
-     - The agreement run leaves the model's kT/C noise out.
-     - Open with the model in ``signoff/pending``.
+     - The agreement run leaves the model's kT/C noise out. At ss ten seeds
+       with the noise on gave 82.4 to 85.8 dBc against 89.2 dBc without it.
+     - ``make seeds``, recorded in ``doc/runs.rst``.

@@ -345,8 +345,8 @@ def plot_model_spectrum(runs, out):
 
         # SFDR of each column, DC and the fundamental left out
         spurs = (bins != 0) & (bins != bins[np.argmax(transistors)])
-        axes.set_title(f"{corner}: SFDR {-transistors[spurs].max():.1f} dBc on transistors, "
-                       f"{-model[spurs].max():.1f} dBc on the model", fontsize=9)
+        axes.set_title(f"{corner}: SFDR {-transistors[spurs].max():.1f} dBc (transistors)\n"
+                       f"{-model[spurs].max():.1f} dBc (model)", fontsize=8)
         axes.set_xlabel("bin")
         axes.grid(alpha=0.3)
         runs.used.append(f"model_spectrum.png: model at {corner}, {shown(folder)}")

@@ -49,6 +49,16 @@ def run_model(workdir, fit_dir, name, plusargs=(), noise=False, seed=1, step=10.
     return np.loadtxt(output, delimiter=",", ndmin=2)[:, 1]
 
 
+def write_spectra(path, held, transistors):
+    """Each bin of both records against its fundamental, in dBc"""
+    model_bins, transistor_bins = (np.abs(spectrum.transform(values)) for values in (held, transistors))
+    with open(path, "w") as out:
+        out.write("bin,model_dbc,transistor_dbc\n")
+        for k in range(1, POINTS // 2 + 1):
+            out.write(f"{k},{-spectrum.decibels(model_bins[TONE_BIN], model_bins[k]):.3f},"
+                      f"{-spectrum.decibels(transistor_bins[TONE_BIN], transistor_bins[k]):.3f}\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -73,12 +83,7 @@ def main():
 
     model_dbc, model_spur = spectrum.sfdr(held, TONE_BIN)
     transistor_dbc, transistor_spur = spectrum.sfdr(transistors, TONE_BIN)
-    with open(workdir / "model_spectrum.csv", "w") as out:
-        out.write("bin,model_dbc,transistor_dbc\n")
-        model_bins, transistor_bins = (np.abs(spectrum.transform(values)) for values in (held, transistors))
-        for k in range(1, POINTS // 2 + 1):
-            out.write(f"{k},{spectrum.decibels(model_bins[TONE_BIN], model_bins[k]):.3f},"
-                      f"{spectrum.decibels(transistor_bins[TONE_BIN], transistor_bins[k]):.3f}\n")
+    write_spectra(workdir / "model_spectrum.csv", held, transistors)
 
     print(f"sfdr_dbc = {model_dbc:.6g}")
     print(f"model_spur_bin = {model_spur}")

@@ -34,7 +34,7 @@ The datasheet, with its curves, is [doc/datasheet.rst](doc/datasheet.rst).
 The core (peptrack_core: bootstrap driver, switch and bank) is drawn by `layout/peptrack_core.py`,
 clean in the kit's KLayout DRC, matched in the kit's KLayout LVS and in signoff's Magic and netgen
 LVS, and every bench of the whole cell simulates its Magic extraction with the clock generator on
-its schematic. The figures are from the `.ci/run` of 2026-12-24 on a clean clone of commit 96c237e
+its schematic. The figures are from the `.ci/run` of 2026-12-25 on a clean clone of commit cb97958
 (`signoff run` on `signoff/peptrack.toml` and `signoff/peptrack_core.toml`), at tt (1.20 V, 27 C),
 ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives). Mismatch rows run fixed
 seeds at tt. `build/signoff/peptrack/spec/values.csv` holds every value of a run. "Extracted core"
@@ -42,44 +42,48 @@ means the drawn core extracted, with the clock generator's schematic.
 
 | row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| held error from power-up, fine mode | at most 10 mV | 4.29 mV | 4.20 mV | 4.29 mV | extracted core |
-| gate-source spread, 0.35 to 0.85 V, whole cell | at most 100 mV | 46.1 mV | 52.1 mV | 66.0 mV | extracted core |
-| gate-source spread, core alone | at most 100 mV | 44.7 mV | 45.9 mV | 65.7 mV | extracted core |
-| SFDR fine mode, 19.0625 MHz | at least 66 dBc | 100.1 dBc | 95.2 dBc | 91.7 dBc | extracted core |
-| SFDR fast mode, 71.25 MHz | at least 56 dBc | 74.8 dBc | 65.9 dBc | 76.8 dBc | extracted core |
-| sampled differential noise at 85 C (estimate) | at most 110 uV | 96.1 uV | 89.4 uV | 100.6 uV | extracted core |
-| supply ripple rejection, fine mode, 10 samples | at least 40 dB | 55.1 to 56.7 dB | | | extracted core |
-| supply ripple rejection, fast mode, 10 samples | at least 40 dB | 55.2 to 56.8 dB | | | extracted core |
-| differential pedestal, 3 sigma of 30 samples | within 2 mV | -0.16 to 0.17 mV | | | extracted core |
+| held error from power-up, fine mode | at most 10 mV | 4.10 mV | 4.11 mV | 3.81 mV | extracted core |
+| gate-source spread, 0.35 to 0.85 V, whole cell | at most 100 mV | 55.4 mV | 81.9 mV | 88.0 mV | extracted core |
+| gate-source spread, core alone | at most 100 mV | 55.0 mV | 73.3 mV | 87.6 mV | extracted core |
+| SFDR fine mode, 19.0625 MHz | at least 66 dBc | 98.9 dBc | 92.5 dBc | 87.0 dBc | extracted core |
+| SFDR fast mode, 71.25 MHz | at least 56 dBc | 74.0 dBc | 65.7 dBc | 73.7 dBc | extracted core |
+| sampled differential noise at 85 C (estimate) | at most 110 uV | 96.1 uV | 91.0 uV | 100.6 uV | extracted core |
+| supply ripple rejection, fine mode, 10 samples | at least 40 dB | 53.0 to 55.0 dB | | | extracted core |
+| supply ripple rejection, fast mode, 10 samples | at least 40 dB | 54.3 to 56.5 dB | | | extracted core |
+| differential pedestal, 3 sigma of 30 samples | within 2 mV | -0.15 to 0.17 mV | | | extracted core |
 | largest device voltage at 1.32 V | at most 1.40 V | 1.395 V | 1.3995 V | 1.388 V | extracted core |
-| power, fine mode | at most 200 uW | 21.5 uW | | | extracted core |
-| power, fast mode | at most 600 uW | 85.8 uW | | | extracted core |
-| clock gap, phi1 falling to phi2 rising | 100 to 400 ps | 185 ps | 303 ps | 132 ps | schematic |
-| clock gap, phi2 falling to phi1 rising | 100 to 400 ps | 237 ps | 385 ps | 167 ps | schematic |
-| fast-mode SFDR spread over four start states | at most 1 dB | 0.14 dB | 0.04 dB | 0.13 dB | extracted core |
+| power, fine mode | at most 200 uW | 24.4 uW | | | extracted core |
+| power, fast mode | at most 600 uW | 97.2 uW | | | extracted core |
+| model against transistors, fine-mode SFDR | within 3 dB | 2.6 dB | 3.3 dB (missed) | 1.9 dB | model and extracted core |
+| clock gap, phi1 falling to phi2 rising | 100 to 400 ps | 221 ps | 353 ps | 160 ps | schematic |
+| clock gap, phi2 falling to phi1 rising | 100 to 400 ps | 242 ps | 388 ps | 171 ps | schematic |
+| fast-mode SFDR spread over four start states | at most 1 dB | 0.09 dB | 0.05 dB | 0.06 dB | extracted core |
 | disabled bottom plates, lowest voltage | at least -0.1 V | 0.30 V | 0.31 V | 0.30 V | extracted core |
 | hold-mode feedthrough, fast mode | at most -40 dB | -42.4 dB | -43.0 dB | -41.8 dB | extracted core |
 | hold-mode feedthrough, fine mode | at most -40 dB | -52.4 dB | -53.1 dB | -51.6 dB | extracted core |
+| the model's own fine-mode SFDR | at least 66 dBc | 96.4 dBc | 89.2 dBc | 88.9 dBc | model |
 
-The last six rows are the project's own: the clock generator's gaps, the disabled bottom plates,
-and the hold-mode feedthrough, whose -40 dB keeps a full-scale input step in hold within the 1% of
-full scale that the function rows allow. The largest device voltage comes instead from
-`signoff sim signoff/peptrack.toml stress` at each corner on commit ae675e4, which widened M4 and
-M2 and loaded the clock generator's light nodes. It meets the limit with 0.5 mV to spare at ss
-(`doc/design_notes.rst`). The behavioural model and its agreement are not built.
-`signoff/pending` lists every open item with its reason. The sampled noise is an estimate from
-.noise and kT/C, not a transient noise run.
+The last seven rows are the project's own: the clock generator's gaps, the disabled bottom plates,
+the hold-mode feedthrough, whose -40 dB keeps a full-scale input step in hold within the 1% of
+full scale that the function rows allow, and the model's own SFDR. The largest device voltage
+meets its limit with 0.5 mV to spare at ss, after M4 and M2 were widened and the clock generator's
+light nodes loaded (`doc/design_notes.rst`). The model misses its agreement with the transistors at
+ss by 0.3 dB: its third harmonic has the transistors' phase but is too large. `signoff/pending`
+lists every open item with its reason. The sampled noise is an estimate from .noise and kT/C, not
+a transient noise run.
 
 The fine-mode SFDR stretch row (72 dBc) is met at every corner. Supply ripple with the
-71.25 MHz tone in fast mode gives sidebands 33.7 to 34.4 dB below the ripple, because the ripple
-moves the sampling instant. The held value read at 0.15 of the period instead of 0.45 gives 71.0
+71.25 MHz tone in fast mode gives sidebands 32.5 to 33.3 dB below the ripple, because the ripple
+moves the sampling instant. The held value read at 0.15 of the period instead of 0.45 gives 70.4
 dBc in fast mode at ss, because charge keeps moving from the disabled units' bottom plates in hold
-(`doc/design_notes.rst`). The extracted core puts 12.3 fF of wiring on the switch's gate node and
+(`doc/design_notes.rst`). The extracted core puts 13.9 fF of wiring on the switch's gate node and
 106 fF on the held node, most of it from a Metal4 shield under the bank (`doc/runs.rst`). The
-crossings of the specification's ranges are recorded in `doc/runs.rst`; the weakest is fast mode at
-ss with bcs passives, 62.9 dBc. Three planted faults are listed in the configurations: the
-bootstrap capacitor at half its area and the substrate ties left out are caught, and the clock
-generator's early feedback is not (106 ps at ff, above the 100 ps bound), a listed miss.
+crossings of the specification's ranges, recorded in `doc/runs.rst` before the overstress redesign
+and not run since, found the weakest case at fast mode at ss with bcs passives, 62.9 dBc. Long
+records of the model are in `doc/runs.rst`. Six planted faults are listed in the configurations:
+the bootstrap capacitor at half its area, the substrate ties left out, the clock generator's early
+feedback (caught at ff by 1.3 ps), M4 at M3's width and the switch's width slip on the transistors
+are caught, and the switch's width slip on the model's own row is not (a listed miss).
 
 ## Use
 
