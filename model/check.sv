@@ -8,8 +8,7 @@ module check;
   logic clk, spd;
 
   // every pedestal term nonzero, so that each is checked
-  peptrack #(.noise(0), .pedestal_fine4(2e-3), .pedestal_fine5(-4e-3), .pedestal_fast4(3e-3),
-             .pedestal_fast5(5e-3), .boost_fine1(0.2e-3), .boost_fine2(-0.5e-3), .boost_fast1(0.4e-3),
+  peptrack #(.noise(0), .boost_fine1(0.2e-3), .boost_fine2(-0.5e-3), .boost_fast1(0.4e-3),
              .boost_fast2(-0.8e-3), .memory_fine(-0.3e-3), .memory_fast(-0.6e-3)) dut (
       .vinp(vinp), .vinn(vinn), .outp(outp), .outn(outn), .clk(clk), .spd(spd));
 
@@ -33,11 +32,9 @@ module check;
     real x = level - dut.vcm;
     real value = 0.0;
     real power = 1.0;
-    real coefficient[6];
-    if (fast) coefficient = '{dut.pedestal_fast0, dut.pedestal_fast1, dut.pedestal_fast2,
-                               dut.pedestal_fast3, dut.pedestal_fast4, dut.pedestal_fast5};
-    else coefficient = '{dut.pedestal_fine0, dut.pedestal_fine1, dut.pedestal_fine2,
-                         dut.pedestal_fine3, dut.pedestal_fine4, dut.pedestal_fine5};
+    real coefficient[4];
+    if (fast) coefficient = '{dut.pedestal_fast0, dut.pedestal_fast1, dut.pedestal_fast2, dut.pedestal_fast3};
+    else coefficient = '{dut.pedestal_fine0, dut.pedestal_fine1, dut.pedestal_fine2, dut.pedestal_fine3};
     foreach (coefficient[k]) begin
       value += coefficient[k] * power;
       power *= x;

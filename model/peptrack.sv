@@ -25,22 +25,16 @@ module peptrack #(
     parameter real delay0 = 142e-12,
     parameter real delay1 = -20.7e-12,
     parameter real delay2 = 1.6e-12,
-    parameter real delay3 = 0.0,
-    parameter real delay4 = 0.0,
 
     // pedestal at the sampling instant, V
     parameter real pedestal_fine0 = -18.3e-3,
     parameter real pedestal_fine1 = -6.15e-3,
     parameter real pedestal_fine2 = 0.24e-3,
     parameter real pedestal_fine3 = -0.18e-3,
-    parameter real pedestal_fine4 = 0.0,
-    parameter real pedestal_fine5 = 0.0,
     parameter real pedestal_fast0 = -49.6e-3,
     parameter real pedestal_fast1 = -26.7e-3,
     parameter real pedestal_fast2 = 2.6e-3,
     parameter real pedestal_fast3 = 0.37e-3,
-    parameter real pedestal_fast4 = 0.0,
-    parameter real pedestal_fast5 = 0.0,
 
     // the input's move in track after the gate node is boosted (d) changes the switch's VGS;
     // delay and pedestal gain d (c0 + c1 x + c2 x^2)
@@ -126,22 +120,19 @@ module peptrack #(
     return rsource * (cin + capacitance()) + ron(level) * capacitance();
   endfunction
 
-  // delay(x, d) = delay0 + delay1 x + ... + delay4 x^4 + d (c0 + c1 x + c2 x^2)
+  // delay(x, d) = delay0 + delay1 x + delay2 x^2 + d (c0 + c1 x + c2 x^2)
   function automatic real sampling_delay(real level, real moved);
     real x = level - vcm;
-    return delay0 + x * (delay1 + x * (delay2 + x * (delay3 + x * delay4)))
-        + moved * (delay_boost0 + x * (delay_boost1 + x * delay_boost2));
+    return delay0 + x * (delay1 + x * delay2) + moved * (delay_boost0 + x * (delay_boost1 + x * delay_boost2));
   endfunction
 
-  // pedestal(x, d) = p0 + p1 x + ... + p5 x^5 + d (b0 + b1 x + b2 x^2)
+  // pedestal(x, d) = p0 + p1 x + p2 x^2 + p3 x^3 + d (b0 + b1 x + b2 x^2)
   function automatic real pedestal(real level, real moved);
     real x = level - vcm;
     if (fast)
-      return pedestal_fast0 + x * (pedestal_fast1 + x * (pedestal_fast2 + x * (pedestal_fast3
-          + x * (pedestal_fast4 + x * pedestal_fast5))))
+      return pedestal_fast0 + x * (pedestal_fast1 + x * (pedestal_fast2 + x * pedestal_fast3))
           + moved * (boost_fast0 + x * (boost_fast1 + x * boost_fast2));
-    return pedestal_fine0 + x * (pedestal_fine1 + x * (pedestal_fine2 + x * (pedestal_fine3
-        + x * (pedestal_fine4 + x * pedestal_fine5))))
+    return pedestal_fine0 + x * (pedestal_fine1 + x * (pedestal_fine2 + x * pedestal_fine3))
         + moved * (boost_fine0 + x * (boost_fine1 + x * boost_fine2));
   endfunction
 
