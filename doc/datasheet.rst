@@ -314,9 +314,9 @@ These rows are locked in ``signoff/peptrack.limits.toml`` and
      - CI run
    * - model_agreement: model's fine-mode SFDR against the transistors'
      - within 3 dB
-     - 2.6 dB
+     - 2.3 dB
      - 3.3 dB, not met
-     - 1.9 dB
+     - 2.2 dB
      - model and extracted core
      - CI run
 
@@ -396,9 +396,9 @@ project's CI as the specification's rows do.
      - CI run
    * - the model's own fine-mode SFDR
      - at least 66 dBc
-     - 96.4 dBc
+     - 96.6 dBc
      - 89.2 dBc
-     - 88.9 dBc
+     - 89.2 dBc
      - model
      - CI run
 
@@ -501,7 +501,8 @@ the whole cell with the extracted core: the settling of a 10 mV step in track
 at 0.35, 0.6 and 0.85 V (Ron and cin), a known charge pushed into the held
 nodes in hold (C), dc levels and ramps at the specification's tone's slope
 through the sampling edge at seven levels, each after samples and boosts at
-the same level and at either end of the range (pedestal, memory and delay),
+the same level and at either end of the range (pedestal, memory and delay; the
+ramps run at the tone's largest slope from 5 ns before the edge),
 and steps in hold (g and drift). The model bench runs the fit, the model in
 Icarus and the transistors on the 128-point fine-mode record, and prints the
 model's SFDR and its difference from the transistors'. The model runs without
@@ -518,14 +519,15 @@ Curves
 
 The curves were made by ``python3 doc/plots.py``, which reads the raw files of
 a signoff run with the project's measurement package (``measure/``) and writes
-``doc/plots/``. They come from the CI run (commit cb97958), after its model
-spectra files had been rewritten in dBc against the fundamental by
-``model/compare.py``'s own ``write_spectra`` from the run's records, since the
-run's files held the same levels with the opposite sign:
+``doc/plots/``. The transistor curves come from the ``.ci/run`` of commit
+022da6e (the CI run's circuit, on the same netlists). The model's spectrum
+comes from the model bench's fit run by hand on that run's netlists, with
+``model/compare.py``'s own record and spectrum functions, because that run's
+model bench still held an earlier fit:
 
 .. code-block:: sh
 
-   python3 doc/plots.py CLONE/build/signoff/peptrack --gds CLONE/build/layout/peptrack_core.gds
+   python3 doc/plots.py MODEL_RUN CLONE/build/signoff/peptrack --gds CLONE/build/layout/peptrack_core.gds
 
 ``doc/plots/sources.txt`` lists the run folder of each plot. The script checks
 every SFDR, VGS spread and feedthrough that it computes against the run's
@@ -577,7 +579,7 @@ agree with the CI run's to the digits given in the tables. After a whole
 .. figure:: plots/layout.png
 
    The drawn core (one side), built by ``make gds`` from
-   ``layout/peptrack_core.py`` at commit cb97958 and drawn with the kit's
+   ``layout/peptrack_core.py`` at commit 022da6e and drawn with the kit's
    KLayout layer properties. CB is on the left, the driver and the switch in
    the middle, and the bank of four units on the right.
 
@@ -597,12 +599,12 @@ What is open
 - model_agreement is missed at ss by 0.3 dB: the model reads 89.2 dBc where
   the transistors read 92.5 dBc, a difference of 3.3 dB against the 3 dB
   limit. At ss the model's third harmonic has the transistors' phase but is
-  too large. Ten fits are recorded in ``doc/design_notes.rst``. The row is
-  met at tt (2.6 dB) and ff (1.9 dB).
-- The switch-width slip does not move the model's own SFDR row: with the
-  switch at 2 um for 20 um the model's figure moves from 89.2 to 88.0 dBc at
-  ss, which still meets 66 dBc. The slip is caught on transistors by the
-  fast-mode SFDR row, and the model's row stays a listed miss.
+  too large. Thirteen fits are recorded in ``doc/design_notes.rst``. The row
+  is met at tt (2.3 dB) and ff (2.2 dB).
+- The switch-width slip moves the model's own SFDR row from 89.2 to 67.9 dBc
+  at ss, where the transistors fall to 60.7 dBc, so the model's row misses the
+  slip by 1.9 dB. The slip is caught on transistors by the fast-mode SFDR row,
+  and the model's row stays a listed miss.
 - The noise bench's integral to 1000 GHz lies 2.8 to 3.0% above the integral to
   100 GHz on the extracted core (98.8 against 96.1 uV at tt), outside the 2%
   that the design review asks of the three upper limits. Both are below the

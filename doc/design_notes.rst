@@ -436,8 +436,24 @@ records of that run:
     share of the step from the last sample is -0.26e-3 at tt, beside -1.0e-3 a
     volt for the move since the boost.
 
+11. Ramps at half the slope as well, with a term in the slope's square in the
+    sampling delay: 2.5, 3.2 and 2.2 dB. The term comes out at 0.04 ps or less
+    at the full slope, so the delay is linear in the slope, and the term was
+    left out again.
+
+12. Ramps from 5 ns before the edge (2 ns before) and settling areas over 7 ns
+    (4 ns), so that a slower switch settles within them: 2.3, 3.3 and 2.2 dB.
+    With the switch's width slipped (next section) the model now reads 76.0,
+    67.9 and 78.7 dBc where the transistors read 74.0, 60.7 and 78.5 dBc.
+    Kept.
+13. Ramps at half the tone's largest slope from 9.5 ns before the edge: 2.3,
+    3.4 and 2.5 dB, and with the slip 76.1, 66.9 and 78.9 dBc. A first run of
+    this attempt with ramps from 10 ns had a stimulus point earlier than the
+    one before it, which ngspice took without a word; the stimulus now refuses
+    that. Reverted to attempt 12.
+
 A transistor record at 4.06 MHz (bin 13 of 128) at tt on the redesigned core,
-outside the benches, gives 108.7 dBc, and the fit of attempt 10 gives 107.7
+outside the benches, gives 108.7 dBc, and the fit of attempt 12 gives 107.7
 dBc (1.0 dB).
 
 The third harmonic lies 87 to 99 dB under the tone, and the fitted terms that
@@ -455,15 +471,19 @@ move, and refuses a record that holds a value that is not a number.
 The switch's width slip is not caught by the model's own row
 ------------------------------------------------------------
 
-With the switch typed as 2 um for 20 um in both views, the fit of attempt 1
-gave an on-resistance of 667 ohm at ss, and the model's fine-mode figure fell
-from 99.3 to 87.2 dBc. With the redesigned core and the fit of attempt 10 it
-moves only from 89.2 to 88.0 dBc at ss (a hand run of the fit on the patched
-copy's extraction). Both meet the 66 dBc row, so the fault stays in as a listed
-miss on that row, and the transistor row ``sfdr_fast`` is its catch (53.6 dBc
-at ss before the redesign). The fit's ramps start 2 ns before the edge and its
-settling window is 4 ns, about 2.5 and 5 time constants of the slipped switch,
-so the fit reads that switch only roughly.
+With the switch typed as 2 um for 20 um in both views, the first fit gave an
+on-resistance of 667 ohm at ss, and the model's fine-mode figure fell from
+99.3 to 87.2 dBc. On the redesigned core the fit of attempt 10 moved it only
+from 89.2 to 88.0 dBc at ss (the faults check of the ``.ci/run`` of commit
+022da6e), while the transistors fell to 60.7 dBc, because the fit's ramps
+started 2 ns before the edge and its settling areas spanned 4 ns, too short
+for the slipped switch. With the fit of attempt 12 the model reads 76.0, 67.9
+and 78.7 dBc at tt, ss and ff against the transistors' 74.0, 60.7 and 78.5 dBc
+(fit and model run by hand on that run's patched netlists). The model now
+follows the slip, but at ss it stays 1.9 dB above the 66 dBc row, so the
+fault stays in as a listed miss on that row. The transistor rows catch the
+slip: ``sfdr_fast`` falls to 48.7 dBc at ss, and ``sfdr_fine`` would fall to
+60.7 dBc.
 
 Layout builds side by side
 --------------------------

@@ -163,9 +163,10 @@ listed in ``runs.rst`` with their commands.
      - blocking for the model's fault
      - ``model/fit.py`` takes Ron from the settling of the core's own top
        plate at 0.35, 0.6 and 0.85 V, with the extracted core. With the
-       switch's width slipped, the fit reads 667 ohm, but the model's own
-       figure moves only from 89.2 to 88.0 dBc at ss, so the model's row does
-       not catch the slip and the transistor row ``sfdr_fast`` does.
+       switch's width slipped, the model's own figure falls from 89.2 to 67.9
+       dBc at ss, where the transistors fall to 60.7 dBc, so the model's row
+       misses the slip by 1.9 dB and the transistor row ``sfdr_fast`` catches
+       it.
      - Faults ``switch_width_slip`` (caught) and ``switch_width_slip_model``
        (a listed miss in ``signoff/pending``).
    * - DR18
@@ -189,5 +190,5 @@ listed in ``runs.rst`` with their commands.
        the seed.
      - risk
      - The agreement run leaves the model's kT/C noise out. At ss ten seeds
-       with the noise on gave 82.4 to 85.8 dBc against 89.2 dBc without it.
+       with the noise on gave 82.4 to 86.0 dBc against 89.2 dBc without it.
      - ``make seeds``, recorded in ``doc/runs.rst``.

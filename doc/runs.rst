@@ -312,10 +312,13 @@ copy as well; its violation lines now say ``LU.b violated``.
 Behavioural model
 -----------------
 
-The model bench in the ``.ci/run`` of commit cb97958 (2026-12-25), on the
-redesigned core after the fit of attempt 10 in ``doc/design_notes.rst``. The
-model runs without kT/C noise. Both records are 128 points of 19.0625 MHz at
-40 MS/s, and the largest spur of both is the third harmonic (bin 55).
+The model bench's fit (attempt 12 in ``doc/design_notes.rst``) run by hand
+with ``model/fit.py`` on the netlists and corner headers of the ``.ci/run`` of
+commit 022da6e, whose model bench ran attempt 10, and compared with that run's
+transistor records. The decks are those that the model bench writes, so its
+own run gives the same figures. The model runs without kT/C noise. Both
+records are 128 points of 19.0625 MHz at 40 MS/s, and the largest spur of both
+is the third harmonic (bin 55).
 
 .. list-table::
    :header-rows: 1
@@ -325,30 +328,30 @@ model runs without kT/C noise. Both records are 128 points of 19.0625 MHz at
      - transistors
      - error
    * - tt
-     - 96.4 dBc
+     - 96.6 dBc
      - 98.9 dBc
-     - 2.6 dB
+     - 2.3 dB
    * - ss
      - 89.2 dBc
      - 92.5 dBc
      - 3.3 dB (missed)
    * - ff
-     - 88.9 dBc
+     - 89.2 dBc
      - 87.0 dBc
-     - 1.9 dB
+     - 2.2 dB
 
 The same record at ss with the model's kT/C noise on, over ten seeds, by
-``python3 model/spectra.py --seeds 10 build/signoff/peptrack/spec/model/ss``
-in that run's folder (the last step of ``make seeds``): 82.4 to 85.8 dBc,
-errors of 6.7 to 10.1 dB against the transistors' 92.5 dBc, where the same
-fit without noise gives 89.2 dBc. The largest of 63 noise bins lies above the
-third harmonic at every seed, so the agreement run leaves the noise out.
+``python3 model/spectra.py --seeds 10 FIT`` on that fit (the last step of
+``make seeds``): 82.4 to 86.0 dBc, errors of 6.5 to 10.1 dB against the
+transistors' 92.5 dBc, where the same fit without noise gives 89.2 dBc. The
+largest of 63 noise bins lies above the third harmonic at every seed, so the
+agreement run leaves the noise out.
 
 Long spectra
 ------------
 
-``python3 model/spectra.py`` on the three fits of the same run (the last step
-of ``make spectra``, whose first steps fit the model as the model bench does):
+``python3 model/spectra.py`` on the three fits above (the last step of ``make
+spectra``, whose first steps fit the model as the model bench does):
 4096 points after 4 settling cycles, with kT/C noise (seed 1), at three tones a
 mode at full scale and at the specification's tone at -40, -20 and -6 dBFS.
 Full scale is 1 Vpp differential. SFDR in dBc, with the bin of the largest
@@ -364,34 +367,34 @@ spur.
      - ff
    * - fine, 0.986 MHz
      - 0 dBFS
-     - 95.7 (1616)
+     - 95.5 (1616)
      - 96.9 (1616)
      - 92.9 (303)
    * - fine, 19.072 MHz
      - 0 dBFS
-     - 97.1 (1476)
-     - 88.9 (1763)
-     - 89.1 (1763)
+     - 96.7 (269)
+     - 89.0 (1763)
+     - 89.6 (1763)
    * - fine, 19.990 MHz
      - 0 dBFS
-     - 92.7 (2045)
-     - 87.1 (2045)
-     - 87.2 (2045)
+     - 92.8 (2045)
+     - 87.0 (2045)
+     - 87.5 (2045)
    * - fine, 19.072 MHz
      - -6 dBFS
-     - 91.2 (1476)
-     - 91.6 (629)
+     - 91.0 (1476)
+     - 91.8 (629)
      - 88.2 (269)
    * - fine, 19.072 MHz
      - -20 dBFS
-     - 77.1 (1476)
-     - 77.6 (629)
-     - 74.3 (269)
+     - 77.0 (1476)
+     - 77.7 (629)
+     - 74.2 (269)
    * - fine, 19.072 MHz
      - -40 dBFS
-     - 57.0 (1476)
-     - 57.7 (629)
-     - 54.2 (269)
+     - 57.4 (1476)
+     - 57.8 (629)
+     - 54.5 (269)
    * - fast, 3.945 MHz
      - 0 dBFS
      - 90.1 (303)
@@ -399,38 +402,38 @@ spur.
      - 75.2 (303)
    * - fast, 71.133 MHz
      - 0 dBFS
-     - 79.4 (1367)
+     - 76.5 (1367)
      - 74.6 (1367)
-     - 72.8 (1367)
+     - 72.0 (1367)
    * - fast, 79.961 MHz
      - 0 dBFS
-     - 79.2 (2045)
+     - 76.1 (2045)
      - 72.9 (2045)
-     - 72.4 (2045)
+     - 71.5 (2045)
    * - fast, 71.133 MHz
      - -6 dBFS
-     - 84.0 (218)
-     - 85.4 (1367)
-     - 82.9 (218)
+     - 83.6 (218)
+     - 85.1 (1367)
+     - 82.6 (1367)
    * - fast, 71.133 MHz
      - -20 dBFS
-     - 69.9 (218)
-     - 71.4 (218)
-     - 68.8 (218)
+     - 70.0 (218)
+     - 71.5 (218)
+     - 68.9 (762)
    * - fast, 71.133 MHz
      - -40 dBFS
-     - 49.9 (218)
+     - 50.0 (218)
      - 51.4 (218)
-     - 48.7 (218)
+     - 48.8 (218)
 
 Every case meets the specification's 66 dBc (fine) and 56 dBc (fast) at full
 scale. Bins 303, 1763, 1367 and 2045 are the third harmonics of bins 101,
-1953, 1821 and 2047. The others (218, 269, 629, 1476, 1616) are noise bins, so
-the figures at -20 and -40 dBFS are the noise floor, not distortion. The fast
-mode is not compared with the transistors by any row. At 71 MHz and full scale
-the model reads 79.4, 74.6 and 72.8 dBc, where ``sfdr_fast`` on transistors
-(128 points, no noise) gives 74.0, 65.7 and 73.7 dBc, so the model's fast mode
-is up to 8.9 dB optimistic, at ss.
+1953, 1821 and 2047. The others (218, 269, 629, 762, 1476, 1616) are noise
+bins, so the figures at -20 and -40 dBFS are the noise floor, not distortion.
+The fast mode is not compared with the transistors by any row. At 71 MHz and
+full scale the model reads 76.5, 74.6 and 72.0 dBc, where ``sfdr_fast`` on
+transistors (128 points, no noise) gives 74.0, 65.7 and 73.7 dBc, so the
+model's fast mode is up to 8.9 dB optimistic, at ss.
 
 An earlier set of these records, on the core before the overstress redesign
 and with the fit of attempt 3, is not kept here because neither the core nor

@@ -63,7 +63,7 @@ class Stimulus:
         self.jump(self.start + 0.2 * self.period, value)
         self.cycles.append((kind, value, 0.0))
 
-    def ramp(self, value, slope, before=2e-9, after=1e-9):
+    def ramp(self, value, slope, before=5e-9, after=1e-9):
         edge = self.start + self.period / 2 + EDGE / 2
         self.jump(self.start + BOOSTED * self.period, value - slope * before)
         self.points.append((edge - before, value - slope * before))
@@ -87,6 +87,9 @@ class Stimulus:
                 f"{start + width + EDGE:.6e} 0)")
 
     def pwl(self, mirror=False):
+        times = [time for time, _ in self.points]
+        if any(later < earlier for earlier, later in zip(times, times[1:])):
+            raise MeasureError("the stimulus goes back in time")
         words = [f"{time:.6e} {2 * VCM - value if mirror else value:.6f}" for time, value in self.points]
         lines = ["+ " + " ".join(words[k:k + 4]) for k in range(0, len(words), 4)]
         return "pwl(\n" + "\n".join(lines) + ")"
@@ -258,7 +261,7 @@ def analyse(record, mode):
     found["pedestal"], found["boost"], found["memory"] = coefficients[:-4], coefficients[-4:-1], coefficients[-1]
 
     # settling of the top plate to the step in track: area from the source to the pin and to the top
-    window = min(4e-9, 0.25 * period)
+    window = min(7e-9, 0.25 * period)
     source_lag, switch_lag = [], []
     for number, source, pin, output, level, _ in record.cycles("level"):
         start = number * period + 0.2 * period

@@ -54,14 +54,14 @@ means the drawn core extracted, with the clock generator's schematic.
 | largest device voltage at 1.32 V | at most 1.40 V | 1.395 V | 1.3995 V | 1.388 V | extracted core |
 | power, fine mode | at most 200 uW | 24.4 uW | | | extracted core |
 | power, fast mode | at most 600 uW | 97.2 uW | | | extracted core |
-| model against transistors, fine-mode SFDR | within 3 dB | 2.6 dB | 3.3 dB (missed) | 1.9 dB | model and extracted core |
+| model against transistors, fine-mode SFDR | within 3 dB | 2.3 dB | 3.3 dB (missed) | 2.2 dB | model and extracted core |
 | clock gap, phi1 falling to phi2 rising | 100 to 400 ps | 221 ps | 353 ps | 160 ps | schematic |
 | clock gap, phi2 falling to phi1 rising | 100 to 400 ps | 242 ps | 388 ps | 171 ps | schematic |
 | fast-mode SFDR spread over four start states | at most 1 dB | 0.09 dB | 0.05 dB | 0.06 dB | extracted core |
 | disabled bottom plates, lowest voltage | at least -0.1 V | 0.30 V | 0.31 V | 0.30 V | extracted core |
 | hold-mode feedthrough, fast mode | at most -40 dB | -42.4 dB | -43.0 dB | -41.8 dB | extracted core |
 | hold-mode feedthrough, fine mode | at most -40 dB | -52.4 dB | -53.1 dB | -51.6 dB | extracted core |
-| the model's own fine-mode SFDR | at least 66 dBc | 96.4 dBc | 89.2 dBc | 88.9 dBc | model |
+| the model's own fine-mode SFDR | at least 66 dBc | 96.6 dBc | 89.2 dBc | 89.2 dBc | model |
 
 The last seven rows are the project's own: the clock generator's gaps, the disabled bottom plates,
 the hold-mode feedthrough, whose -40 dB keeps a full-scale input step in hold within the 1% of
