@@ -180,7 +180,7 @@ Results
 -------
 
 Every figure in the two tables of rows below is from one run, called the CI run
-here. It is the ``.ci/run`` of 2026-12-25 on a clean clone of commit cb97958,
+here. It is the ``.ci/run`` of 2026-12-25 on a clean clone of commit 906e0ef,
 which ran ``signoff run`` on ``signoff/peptrack.toml`` and
 ``signoff/peptrack_core.toml``. The view is the netlist that the figure was
 simulated on:
@@ -519,15 +519,11 @@ Curves
 
 The curves were made by ``python3 doc/plots.py``, which reads the raw files of
 a signoff run with the project's measurement package (``measure/``) and writes
-``doc/plots/``. The transistor curves come from the ``.ci/run`` of commit
-022da6e (the CI run's circuit, on the same netlists). The model's spectrum
-comes from the model bench's fit run by hand on that run's netlists, with
-``model/compare.py``'s own record and spectrum functions, because that run's
-model bench still held an earlier fit:
+``doc/plots/``. They come from the CI run:
 
 .. code-block:: sh
 
-   python3 doc/plots.py MODEL_RUN CLONE/build/signoff/peptrack --gds CLONE/build/layout/peptrack_core.gds
+   python3 doc/plots.py CLONE/build/signoff/peptrack --gds CLONE/build/layout/peptrack_core.gds
 
 ``doc/plots/sources.txt`` lists the run folder of each plot. The script checks
 every SFDR, VGS spread and feedthrough that it computes against the run's
@@ -579,7 +575,7 @@ agree with the CI run's to the digits given in the tables. After a whole
 .. figure:: plots/layout.png
 
    The drawn core (one side), built by ``make gds`` from
-   ``layout/peptrack_core.py`` at commit 022da6e and drawn with the kit's
+   ``layout/peptrack_core.py`` at commit 906e0ef and drawn with the kit's
    KLayout layer properties. CB is on the left, the driver and the switch in
    the middle, and the bank of four units on the right.
 

@@ -479,7 +479,7 @@ from 89.2 to 88.0 dBc at ss (the faults check of the ``.ci/run`` of commit
 started 2 ns before the edge and its settling areas spanned 4 ns, too short
 for the slipped switch. With the fit of attempt 12 the model reads 76.0, 67.9
 and 78.7 dBc at tt, ss and ff against the transistors' 74.0, 60.7 and 78.5 dBc
-(fit and model run by hand on that run's patched netlists). The model now
+(the faults check of the ``.ci/run`` of commit 906e0ef). The model now
 follows the slip, but at ss it stays 1.9 dB above the 66 dBc row, so the
 fault stays in as a listed miss on that row. The transistor rows catch the
 slip: ``sfdr_fast`` falls to 48.7 dBc at ss, and ``sfdr_fine`` would fall to

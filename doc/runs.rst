@@ -312,11 +312,8 @@ copy as well; its violation lines now say ``LU.b violated``.
 Behavioural model
 -----------------
 
-The model bench's fit (attempt 12 in ``doc/design_notes.rst``) run by hand
-with ``model/fit.py`` on the netlists and corner headers of the ``.ci/run`` of
-commit 022da6e, whose model bench ran attempt 10, and compared with that run's
-transistor records. The decks are those that the model bench writes, so its
-own run gives the same figures. The model runs without kT/C noise. Both
+The model bench in the ``.ci/run`` of commit 906e0ef (2026-12-25), with the fit
+of attempt 12 in ``doc/design_notes.rst``. The model runs without kT/C noise. Both
 records are 128 points of 19.0625 MHz at 40 MS/s, and the largest spur of both
 is the third harmonic (bin 55).
 
@@ -341,8 +338,10 @@ is the third harmonic (bin 55).
      - 2.2 dB
 
 The same record at ss with the model's kT/C noise on, over ten seeds, by
-``python3 model/spectra.py --seeds 10 FIT`` on that fit (the last step of
-``make seeds``): 82.4 to 86.0 dBc, errors of 6.5 to 10.1 dB against the
+``python3 model/spectra.py --seeds 10 FIT`` (the last step of ``make seeds``)
+on the fit that ``model/fit.py`` made by hand on the netlists and corner
+headers of the ``.ci/run`` of commit 022da6e, which equals the fit of the
+``.ci/run`` of 906e0ef to within 1e-14 of each coefficient: 82.4 to 86.0 dBc, errors of 6.5 to 10.1 dB against the
 transistors' 92.5 dBc, where the same fit without noise gives 89.2 dBc. The
 largest of 63 noise bins lies above the third harmonic at every seed, so the
 agreement run leaves the noise out.
@@ -350,8 +349,9 @@ agreement run leaves the noise out.
 Long spectra
 ------------
 
-``python3 model/spectra.py`` on the three fits above (the last step of ``make
-spectra``, whose first steps fit the model as the model bench does):
+``python3 model/spectra.py`` (the last step of ``make spectra``, whose first
+steps fit the model as the model bench does) on the three fits made by hand as
+for the seeds:
 4096 points after 4 settling cycles, with kT/C noise (seed 1), at three tones a
 mode at full scale and at the specification's tone at -40, -20 and -6 dBFS.
 Full scale is 1 Vpp differential. SFDR in dBc, with the bin of the largest

@@ -34,7 +34,7 @@ The datasheet, with its curves, is [doc/datasheet.rst](doc/datasheet.rst).
 The core (peptrack_core: bootstrap driver, switch and bank) is drawn by `layout/peptrack_core.py`,
 clean in the kit's KLayout DRC, matched in the kit's KLayout LVS and in signoff's Magic and netgen
 LVS, and every bench of the whole cell simulates its Magic extraction with the clock generator on
-its schematic. The figures are from the `.ci/run` of 2026-12-25 on a clean clone of commit cb97958
+its schematic. The figures are from the `.ci/run` of 2026-12-25 on a clean clone of commit 906e0ef
 (`signoff run` on `signoff/peptrack.toml` and `signoff/peptrack_core.toml`), at tt (1.20 V, 27 C),
 ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives). Mismatch rows run fixed
 seeds at tt. `build/signoff/peptrack/spec/values.csv` holds every value of a run. "Extracted core"
