@@ -225,10 +225,15 @@ def solve(rows, values):
     return list(np.linalg.lstsq(rows, np.array(values), rcond=None)[0])
 
 
-def pedestal(found, level, moved, step):
+def pedestal_terms(level, moved, step):
+    """p0 ... p3 x^3, d (b0 + b1 x + b2 x^2) and m times the step from the last sample"""
     x = level - VCM
-    return (polynomial(found["pedestal"], level) + found["memory"] * step
-            + moved * (found["boost"][0] + found["boost"][1] * x + found["boost"][2] * x * x))
+    return [x ** k for k in range(PEDESTAL_DEGREE + 1)] + [moved, moved * x, moved * x * x, step]
+
+
+def pedestal(found, level, moved, step):
+    coefficients = list(found["pedestal"]) + list(found["boost"]) + [found["memory"]]
+    return float(np.dot(pedestal_terms(level, moved, step), coefficients))
 
 
 def polynomial(coefficients, level):
@@ -253,9 +258,9 @@ def analyse(record, mode):
     for kind in ("first", "level", "alternate"):
         for number, source, _, output, _, _ in record.cycles(kind):
             source_value, early = record.sample(number, source, output)
-            x, moved = source_value - VCM, source_value - record.boost_input(number, source)
+            moved = source_value - record.boost_input(number, source)
             step = source_value - record.sample(number - 1, source, output)[0]
-            rows.append([x ** k for k in range(PEDESTAL_DEGREE + 1)] + [moved, moved * x, moved * x * x, step])
+            rows.append(pedestal_terms(source_value, moved, step))
             values.append(early - source_value)
     coefficients = solve(rows, values)
     found["pedestal"], found["boost"], found["memory"] = coefficients[:-4], coefficients[-4:-1], coefficients[-1]
@@ -329,7 +334,8 @@ def fit(workdir, header, netlist, temperature, vdd, corner):
     with ThreadPoolExecutor(len(jobs)) as pool:
         list(pool.map(lambda job: simulate(workdir, *job), jobs))
 
-    fine = analyse(Record(workdir / "fit_fine.raw", FINE, stimuli["fine"]), FINE)
+    record = Record(workdir / "fit_fine.raw", FINE, stimuli["fine"])
+    fine = analyse(record, FINE)
     fast = analyse(Record(workdir / "fit_fast.raw", FAST, stimuli["fast"]), FAST)
     cfine, cfast = fine["capacitance"], fast["capacitance"]
 
@@ -339,7 +345,6 @@ def fit(workdir, header, netlist, temperature, vdd, corner):
     cin = float(np.mean([lag for _, lag in fine["source_lag"]])) / RSOURCE - cfine
     lag = [RSOURCE * (cin + cfine) + ron[0] * cfine] + [c * cfine for c in ron[1:]]
 
-    record = Record(workdir / "fit_fine.raw", FINE, stimuli["fine"])
     delay = sampling_delay(record, fine, lag)
 
     # the pedestal is read early in hold; the model applies it at the sample and drifts from there
