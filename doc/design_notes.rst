@@ -496,3 +496,19 @@ temporary folder and removes it after loading, so builds that run at the same
 time delete each other's files. ``make gds`` now gives klayout a temporary
 folder inside the build folder (TMPDIR), and five builds run side by side in
 separate copies all completed.
+
+Model bugs met while it was built
+---------------------------------
+
+- A clk low pulse shorter than the sampling delay (the check bench's first
+  reset) let the delayed sample land after the next rising edge and end that
+  track phase. Each falling edge now samples only if no track phase has begun
+  since.
+- A held node that was unknown at power-up became known only after 20 time
+  constants within one track phase. With the switch's width slipped the time
+  constant at ss is near 1 ns, so the node never became known and the record
+  was all NaN. The tracked time now adds up over track phases.
+- The first model spectra files held each bin as the fundamental over the bin
+  (positive dB), where the datasheet's plot reads dBc (negative), so the plot
+  came out blank. ``model/compare.py`` now writes dBc, and the datasheet's
+  plot is drawn from the CI run of 906e0ef, which used the corrected writer.
