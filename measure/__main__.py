@@ -98,6 +98,8 @@ def run_stress(args):
         return f"{worst.device} {worst.pair} {worst.value:.4f} V at {worst.time * 1e9:.3f} ns in {worst.file}"
 
     figure("stress_max_v", cell[0].value)
+    if args.window:
+        figure("window_step_ps", 1e12 * stress.window_step([Path(args.dir) / name for name in args.raws], args.window))
     print(f"worst device: {describe(cell[0])}")
     print("worst device of each block:")
     for name, worst in sorted(stress.worst_by_block(ranking, found, args.blocks).items()):
@@ -158,6 +160,8 @@ def parser():
                       help="top-level instances that make up the cell (default: every device counts)")
     scan.add_argument("--blocks", nargs="+", default=[], metavar="INSTANCE",
                       help="instance paths whose worst device is printed")
+    scan.add_argument("--window", metavar="NODE",
+                      help="step-control envelope; prints the largest time step where it is above one half")
     scan.add_argument("netlist")
     scan.add_argument("raws", nargs="+")
     scan.set_defaults(run=run_stress)

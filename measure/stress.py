@@ -172,3 +172,20 @@ def scan(found, files):
                     if device.path not in worst or stress[k] > worst[device.path].value:
                         worst[device.path] = Stress(float(stress[k]), device.path, pair, float(plot.scale[k]), str(file))
     return sorted(worst.values(), key=lambda stress: -stress.value)
+
+
+def window_step(files, node):
+    """Largest time step of the records where the step-control envelope is above one half"""
+    largest = None
+    for file in files:
+        plots = [plot for plot in read(file) if plot.names[0] == "time"]
+        if not plots:
+            raise MeasureError(f"{file}: no transient plot")
+        for plot in plots:
+            envelope = voltage(plot, node, file)
+            inside = (envelope[:-1] > 0.5) & (envelope[1:] > 0.5)
+            if not inside.any():
+                raise MeasureError(f"{file}: {node} never rises above 0.5, so no step-control window was found")
+            step = float(np.diff(plot.scale)[inside].max())
+            largest = step if largest is None else max(largest, step)
+    return largest

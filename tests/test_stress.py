@@ -3,7 +3,7 @@ import pytest
 
 from conftest import CASES
 from measure.raw import MeasureError
-from measure.stress import devices, scan
+from measure.stress import devices, scan, window_step
 
 NETLIST = CASES / "stress_top.sp"
 
@@ -64,3 +64,25 @@ def test_block_of_flat_extracted_device():
     schematic = Device("xp.xbank.xs1", "sg13_lv_nmos", {"d": "xp.xbank.b1", "g": "xp.xbank.spd_n", "s": "0", "b": "0"})
     bench = Device("xloadp", "sg13_lv_nmos", {"d": "drain_p", "g": "outp", "s": "tail", "b": "0"})
     assert [block(device, blocks) for device in (inner, ports, schematic, bench)] == ["xp.xboot", "xp", "xp.xbank", ""]
+
+
+def test_window_step(raw_writer):
+    # steps of 1, 2 and 5 ps inside the window (envelope 1), 40 ps outside it
+    time = np.concatenate([[0.0, 40e-12, 80e-12], 80e-12 + np.cumsum([1e-12, 1e-12, 2e-12, 5e-12, 1e-12]), [200e-12, 240e-12]])
+    envelope = np.where((time > 70e-12) & (time < 100e-12), 1.0, 0.0)
+    first = raw_writer("window.raw", {"time": time, "v(envelope)": envelope})
+    assert window_step([first], "envelope") == pytest.approx(5e-12, rel=1e-9)
+    wider = time.copy()
+    wider[6:] += 3e-12
+    second = raw_writer("wider.raw", {"time": wider, "v(envelope)": envelope})
+    assert window_step([first, second], "envelope") == pytest.approx(8e-12, rel=1e-9)
+    assert window_step([second, first], "envelope") == pytest.approx(8e-12, rel=1e-9)
+
+
+def test_window_missing(raw_writer):
+    time = np.linspace(0, 1e-9, 11)
+    quiet = raw_writer("quiet.raw", {"time": time, "v(envelope)": np.zeros(11)})
+    with pytest.raises(MeasureError, match="never rises"):
+        window_step([quiet], "envelope")
+    with pytest.raises(MeasureError, match="no saved voltage"):
+        window_step([quiet], "forcer")
