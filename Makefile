@@ -7,14 +7,18 @@ LAYOUT := build/layout
 
 .PHONY: sim psr noc unit signoff pending test gds layout plots model spectra seeds clean
 
-sim:
+# the benches simulate the drawn core, which signoff extracts from the GDS
+sim: $(LAYOUT)/peptrack_core.gds
 	signoff sim signoff/peptrack.toml sfdr_$(MODE) --corner $(CORNER)
 
-psr:
+psr: $(LAYOUT)/peptrack_core.gds
 	signoff sim signoff/peptrack.toml psr_$(MODE) --corner $(CORNER)
 
-noc:
+noc: $(LAYOUT)/peptrack_core.gds
 	signoff sim signoff/peptrack.toml noc --corner $(CORNER)
+
+$(LAYOUT)/peptrack_core.gds: layout/peptrack_core.py
+	$(MAKE) gds
 
 unit:
 	python3 -m pytest -q tests

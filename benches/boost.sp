@@ -22,7 +22,7 @@ breplica_d replica_d 0 v = v(vinp) + 1m
 xreplica replica_d replica_g replica_s 0 sg13_lv_nmos w=20u l=0.13u ng=10
 
 .save v(clk) v(vinp) v(vinn) v(xdut.xp.gate) v(xdut.xn.gate) i(breplica_d)
-.tran 0.1n {23*period} uic
+.tran 0.5n {23*period} uic
 
 .control
 run

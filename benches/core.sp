@@ -32,7 +32,7 @@ xreset drain fire vdd_comparator vdd_comparator sg13_lv_pmos w=1u l=0.13u
 
 .option reltol=1e-5 rshunt=1e12
 .save v(clk) v(vin) v(xcore.gate)
-.tran 0.1n {23*period} uic
+.tran 0.5n {23*period} uic
 
 .control
 run

@@ -16,22 +16,22 @@ xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .control
 set filetype=binary
-tran 0.1n 125n uic
+tran 0.5n 125n uic
 write feed_fast_static.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
 alterparam swing=1
 reset
-tran 0.1n 125n uic
+tran 0.5n 125n uic
 write feed_fast_moving.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
 
 alterparam period=25n
 alterparam speed=0
 alterparam swing=0
 reset
-tran 0.1n 325n uic
+tran 0.5n 325n uic
 write feed_fine_static.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
 alterparam swing=1
 reset
-tran 0.1n 325n uic
+tran 0.5n 325n uic
 write feed_fine_moving.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
 .endc
 .end

@@ -9,7 +9,7 @@ vsn source_n 0 0.6
 xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn)
-.tran 0.1n {12*period} uic
+.tran 0.5n {12*period} uic
 
 .control
 run

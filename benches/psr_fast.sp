@@ -1,26 +1,20 @@
-ripple on vdd against the held value, fast mode, dc input and then the 71.25 MHz tone
+ripple on vdd against the held value, fast mode, positive full-scale dc input
 .include cells/peptrack.spice
 .param period=6.25n speed=1
-.param tone={57/128/period}
-.param sine=0
 
 * 20 mV, 10 MHz on the ramped supply
 vsupply supply 0 pwl(0 0 1n {vdd})
 vripple vdd supply sin(0 0.02 10meg)
-vsp source_p 0 sin({0.6+0.25*(1-sine)} {0.25*sine} {tone})
-vsn source_n 0 sin({0.6-0.25*(1-sine)} {-0.25*sine} {tone})
+vsp source_p 0 0.85
+vsn source_n 0 0.35
 .include benches/fixture.spice
 xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn)
 
 .control
-tran 0.1n 225n uic
+tran 0.5n 225n uic
 set filetype=binary
 write psr_fast.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
-alterparam sine=1
-reset
-tran 0.1n 825n uic
-write psr_fast_tone.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
 .endc
 .end

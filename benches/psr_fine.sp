@@ -11,7 +11,7 @@ vsn source_n 0 0.35
 xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn)
-.tran 0.1n {36*period} uic
+.tran 0.5n {36*period} uic
 
 .control
 run

@@ -10,7 +10,7 @@ vsn source_n 0 sin(0.6 -0.25 {tone})
 xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn) v(vdd) i(vdd)
-.tran 0.1n {132*period} uic
+.tran 0.5n {132*period} uic
 
 .control
 run

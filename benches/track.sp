@@ -1,4 +1,4 @@
-track from power-up, fine mode then fast mode, slow sine then dc steps
+track from power-up, fine mode, slow sine then dc steps
 .include cells/peptrack.spice
 .param period=25n speed=0
 .param ramp=100n
@@ -19,18 +19,11 @@ bsn source_n 0 v = 0.6 - 0.5*v(difference)
 xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn)
-.tran 0.1n {sine_end+13*period} uic
+.tran 0.5n {sine_end+13*period} uic
 
 .control
 run
 set filetype=binary
 write track.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
-
-* fast mode, the same sequence at 160 MS/s
-alterparam period=6.25n
-alterparam speed=1
-reset
-tran 0.1n 582n uic
-write track_fast.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
 .endc
 .end

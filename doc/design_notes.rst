@@ -219,6 +219,177 @@ and leave M6 at 1.393 V. The delay from clk to phi1_n at ss grows from
 135 to 147 ps, which moves the sampling instant with vdd by about 10% more
 (design review DR7). The figures of the other benches are in ``runs.rst``.
 
+Overstress at the crossings of the ranges
+-----------------------------------------
+
+The specification holds the overstress row at 1.32 V at any corner of its
+ranges. Run at the ss process, 85 C and 1.32 V, ``stress`` (1 ps steps) gave
+1.4033 V on nand1's series nmos (xclock.xnand1.xn1, VGD) as clk rises in fast
+mode, a miss, where the three CI corners gave 1.3995, 1.395 and 1.388 V. Every
+worst device was in the clock generator, and a 5 ps step moved the ss figure by
+0.85 mV, more than the 0.5 mV it left. The mend below is the second attempt of
+the overstress redesign, and was first worked by hand.
+
+A node that a gate holds at a rail is pushed past it by the charge that an
+edge couples in: the overlap of the gate's own input device times the input's
+swing, and about half the channel charge of a device that turns off. The
+holding device returns part of it during the edge. For an edge much faster than
+the node's own time constant the overshoot is the charge over the node's
+capacitance; for a slower one it is the holder's resistance times the coupling
+times the input's slope. Two cases at ss and 85 C:
+
+* track_n as clk rises. nand1's clock pull-up (1.5 um, L 0.13 um, oxide
+  2.24 nm, about 15 fF/um2) lets go of a channel charge of about
+  1.5 x 0.13 x 15 fF x (1.32 - 0.45) V = 2.6 fC, half of it into track_n,
+  whose capacitance was about 8 fF (xpre1's gates, the 0.3 um load and three
+  drains). Unheld, the 1.3 fC would lift it by 160 mV; the late pull-up
+  (0.5 um) returned more than half of it within the 50 ps edge, and 68 mV was
+  simulated. gate2 dipped 16 mV at the same instant, which made nand1's series
+  nmos the worst device.
+* track at the sampling edge. track_n rises in about 30 ps and couples through
+  xpre1's overlaps (about 0.6 fF) into track, which only xpre1's 0.6 um pmos
+  held: about 5 kohm x 0.6 fF x 44 V/ns = 130 mV if the pmos stayed fully on,
+  79 mV simulated at -40 C.
+
+The same arithmetic put clk_b, phi1, phi1_n, gate1, gate2 and d1a within 70 mV
+of a rail. Three levers act on it: gate loads on the light nodes that are on
+while the node sits at the rail that it overshoots, stronger holding devices,
+and slower edges where nothing waits for them. Each adds delay, and the gaps
+had 12 ps to spare at ss (388 ps against 400 ps). The delay chain after phi1 was
+therefore cut from three inverters to one, whose output carries the gap's loads,
+and the sizes were set on a scratch copy of the ``noc`` deck with the two cores'
+switch gates as loads, 1 ps steps and a stress scan of the clock generator, at
+seven corners at 1.32 V and at ss and ff for the gaps. The changes, with the
+attempt's figure at the worst of ss at -40 C and 85 C:
+
+* nand1: clock pull-up 2 um (1.5), late pull-up 1.12 um (0.5), stack 1.2 um
+  (0.8); nmos load on track_n 0.5 by 0.5 um (0.3 by 0.3) and a pmos load of
+  0.3 by 0.3 um;
+* xpre1 1.2 um both (0.8 and 0.6), with an nmos load of 0.5 by 0.3 um on
+  track; xdrv1n 2 and 4 um (1.2 and 3), with a pmos load of 0.5 by 0.3 um on
+  phi1_n; xdrv1's pmos 2 um (1.6) and nmos 0.64 um (0.6), with an nmos load of
+  0.8 by 0.3 um on phi1;
+* clk_b gains a pmos load of 0.5 by 0.5 um, gate2 one of 0.5 by 0.5 um beside
+  its nmos load, now 0.8 by 0.5 um;
+* the gap after phi1: one inverter (0.3 and 0.6 um) with loads of 0.7 by
+  0.5 um of each type on gate1, where three inverters and two pmos loads were.
+
+.. list-table:: Largest excursion past a rail, scratch deck, 1.32 V
+   :header-rows: 1
+
+   * - node
+     - before, -40 C
+     - after, -40 C
+     - before, 85 C
+     - after, 85 C
+   * - track_n
+     - 73 mV
+     - 60 mV
+     - 68 mV
+     - 48 mV
+   * - track
+     - 79 mV
+     - 66 mV
+     - 67 mV
+     - 55 mV
+   * - d1a (removed)
+     - 82 mV
+     -
+     - 60 mV
+     -
+   * - gate2
+     - 69 mV
+     - 60 mV
+     - 52 mV
+     - 60 mV
+   * - phi1
+     - 65 mV
+     - 63 mV
+     - 53 mV
+     - 52 mV
+   * - phi1_n
+     - 64 mV
+     - 59 mV
+     - 53 mV
+     - 46 mV
+   * - gate1
+     - 61 mV
+     - 44 mV
+     - 62 mV
+     - 44 mV
+   * - clk_b
+     - 59 mV
+     - 49 mV
+     - 51 mV
+     - 43 mV
+
+gate2 rises past vdd by more than before, because nand1's larger late devices
+couple more of track_n's edge into it, but the pair that sets a device's
+voltage no longer peaks together. On the scratch deck the worst device reads
+1.386 V at ss and -40 C (xpre1's nmos, as track_n rises) and 1.385 V at ss and
+85 C, from 1.402 and 1.403 V. The ``stress`` bench on the extracted core gives
+the figures below (``signoff sim signoff/peptrack.toml stress --corner C`` with
+``--at temp=T`` for the crossings, commit 4d4796b).
+
+.. list-table:: ``stress`` at 1.32 V
+   :header-rows: 1
+
+   * - corner
+     - stress_max_v
+     - worst device
+   * - tt, 27 C
+     - 1.3803 V
+     - clock generator
+   * - ss, -40 C
+     - 1.3864 V
+     - xpre1's nmos, VDS, as track_n rises
+   * - ff, 85 C
+     - 1.3798 V
+     - clock generator
+   * - ss, 85 C
+     - 1.3851 V
+     - nand1's series nmos, VGD, as clk rises
+   * - ff, -40 C
+     - 1.3769 V
+     - clock generator
+   * - tt, -40 C
+     - 1.3793 V
+     - clock generator
+   * - tt, 85 C
+     - 1.3819 V
+     - clock generator
+
+The least margin is 13.6 mV, at ss and -40 C. The driver's worst devices are
+M4 of the n side (1.383 V) and M7 (1.383 V), as before, and the bank's 1.362 V.
+At ss and -40 C the stress peak is 1.38631 V with 1 ps steps throughout and
+1.38636 V with 0.5 ps steps, and the bench (below) gives 1.38636 V.
+
+The mend costs delay. On the scratch deck the delay from clk to phi1_n at ss
+grows from 146 to 164 ps, which moves the sampling instant with vdd by about
+as much more (design review DR7), and the gaps are 298 and 380 ps at ss and 134
+and 175 ps at ff, with 125 ps from phi1 falling to phi2 rising at ff and
+-40 C. The ``noc`` figures at the CI corners are in ``runs.rst``.
+
+Fine steps only across the edges
+--------------------------------
+
+A 1 ps step over the whole of the four ``stress`` records took about 380 s a
+corner. The bench now holds the step near 2 ps only in a window of 1.3 ns from
+100 ps before each clock edge, with a forcing charge: a 1 uF capacitor on an
+ideal source that swings at 35 ps inside the windows and rests outside them.
+Its charge is far above chgtol, so its truncation error sets a step in
+proportion to its period. The bench prints the largest step inside the windows
+(window_step_ps, 2.1 ps at most corners; one step of 5.9 ps at ff).
+
+The first forcing waveform was a cubic spline, whose third derivative steps
+between two values so that the step would be even. At ss and 85 C ngspice
+stopped with ``timestep too small`` at 49 ns and, with the window moved, at
+25 ns, where a pulse corner of clk or of the comparator's fire fell on a kink of
+the spline inside a window. A third window around the fire edge met the same
+fault. The forcing waveform is now a sine, with no kink, and the fire edge has
+no window of its own; the comparator lies outside the cell and its edge moves
+the held nodes by millivolts only.
+
 First track phases of the boost bench at ss
 -------------------------------------------
 
@@ -458,8 +629,47 @@ dBc (1.0 dB).
 
 The third harmonic lies 87 to 99 dB under the tone, and the fitted terms that
 make it cancel in part, so the figure moves by several dB with the form of the
-fit. At ss the model's third harmonic has the transistors' phase and is 3.3 dB
-too large. The agreement row stays open at ss with that figure.
+fit. At ss the model's third harmonic had the transistors' phase and was 3.3 dB
+too large after the thirteen attempts above, all of one family of records.
+
+The error grew with frequency (1.0 dB at 4.06 MHz), so the terms that follow
+the input's slope (on-resistance and sampling delay against the input) were
+mis-sized against the static ones (pedestal and charge). Levels and ramps see
+each of these at one slope and one history, and a record near Nyquist mixes
+them in a way that those records do not. A full-scale sine at one tone gives,
+at the third harmonic, a static part in phase with the input's cube and a
+dynamic part in quadrature that scales with the tone; two tones separate them.
+The attempts on the core with the mended clock generator, each compared at the
+row's 19.0625 MHz on records that the fit never reads (scratch runs outside
+the benches at tt and ss, the model bench in CI for the final form):
+
+14. The nonlinear terms from 32-point coherent records of full-scale sines at
+    bins 3 and 13 of 32 (3.75 and 16.25 MHz, either side of half the row's
+    tone), fitted sample by sample on both sides: the pedestal to the cube,
+    the move since the boost d (b0 + b1 x + b2 x^2), the step from the last
+    sample, and the sampling shift (delay less lag) against the slope as
+    q(x) + d (c0 + c1 x + c2 x^2), fourteen terms. The linear terms C, cin,
+    Ron, feedthrough and drift come from a short level record, and the delay
+    that the drift and feedthrough are taken over from ramps through the edge.
+    Held-out tones at ss (bins 5, 7, 11 and 15 of 32) agree within 0.2, 0.1,
+    0.2 and 1.3 dB, and the row's tone within 0.3, 1.5 and 0.2 dB at tt, ss
+    and ff. Kept.
+15. The same with the linear terms of the move since the boost and of the step
+    from the last sample set to zero, since with sines each is a mix of the
+    input and its slope: 17.9, 10.0 and 13.2 dB. The linear misfit at the two
+    tones went into the third-order terms. Reverted.
+16. The sampling shift's constant term fixed to the ramps' figure (110 ps at
+    ss, against 124 ps from the sines): 12.4 dB at ss, and 5.2 dB off at the
+    fit's own lower tone. Reverted.
+
+With sines the linear terms of the move since the boost and of the step trade
+against the delay over which the drift and the feedthrough are taken off, so
+two tones leave one linear combination free. Iterating that delay from the fit
+itself walked along it, to 310 ps for a test record made with 110 ps. The fit
+therefore takes that delay from the ramps once and leaves the fourteen terms
+free. The terms that set the third harmonic are fixed by the two tones either
+way, and the tests of ``model/fit.py`` recover each from a record made with
+known terms, and follow a sign flip of each third-order term.
 
 The held capacitance first came from an admittance in hold, which needs an
 operating point with the boosted nodes set by hand. With the switch's width
@@ -468,8 +678,8 @@ went on with a wrong capacitance. The fit now pushes a known charge (2 fC)
 into the held nodes in hold in its own transient and reads the held value's
 move, and refuses a record that holds a value that is not a number.
 
-The switch's width slip is not caught by the model's own row
-------------------------------------------------------------
+The switch's width slip on the model's own row
+----------------------------------------------
 
 With the switch typed as 2 um for 20 um in both views, the first fit gave an
 on-resistance of 667 ohm at ss, and the model's fine-mode figure fell from
@@ -477,13 +687,17 @@ on-resistance of 667 ohm at ss, and the model's fine-mode figure fell from
 from 89.2 to 88.0 dBc at ss (the faults check of the ``.ci/run`` of commit
 022da6e), while the transistors fell to 60.7 dBc, because the fit's ramps
 started 2 ns before the edge and its settling areas spanned 4 ns, too short
-for the slipped switch. With the fit of attempt 12 the model reads 76.0, 67.9
+for the slipped switch. With the fit of attempt 12 the model read 76.0, 67.9
 and 78.7 dBc at tt, ss and ff against the transistors' 74.0, 60.7 and 78.5 dBc
-(the faults check of the ``.ci/run`` of commit 906e0ef). The model now
-follows the slip, but at ss it stays 1.9 dB above the 66 dBc row, so the
-fault stays in as a listed miss on that row. The transistor rows catch the
-slip: ``sfdr_fast`` falls to 48.7 dBc at ss, and ``sfdr_fine`` would fall to
-60.7 dBc.
+(the faults check of the ``.ci/run`` of commit 906e0ef), 1.9 dB above the
+66 dBc row at ss, and the fault stood as a listed miss.
+
+With the sine records of attempt 14 the slipped model reads 60.5 dBc at ss
+where the transistors read 60.7 dBc (scratch runs with the slipped extraction),
+so the model's own row ``model_sfdr`` catches the slip. The model bench
+``model_own`` fits and runs the model without the transistor record, so that
+the fault reruns only the fit. The transistor rows catch the slip too:
+``sfdr_fast_short`` (65 MHz, 32 points) is the shortest of them.
 
 Layout builds side by side
 --------------------------

@@ -150,8 +150,8 @@ listed in ``runs.rst`` with their commands.
        (``xdut.xp.xboot.mid``) and the bank's instance parameters no longer
        exist.
      - blocking
-     - ``noise``, ``stress`` and ``start_states`` instance the two cores and
-       the clock generator at their own top level. ``noise`` takes the held
+     - ``noise``, ``stress`` and ``sfdr_fast`` (formerly ``start_states``)
+       instance the two cores and the clock generator at their own top level. ``noise`` takes the held
        capacitance from the admittance of the held nodes in hold. The four
        bottom plates carry labels in the layout, because the extraction
        cannot tell the alike units apart and would leave them unnamed.
@@ -162,13 +162,13 @@ listed in ``runs.rst`` with their commands.
        the drawn switch.
      - blocking for the model's fault
      - ``model/fit.py`` takes Ron from the settling of the core's own top
-       plate at 0.35, 0.6 and 0.85 V, with the extracted core. With the
-       switch's width slipped, the model's own figure falls from 89.2 to 67.9
-       dBc at ss, where the transistors fall to 60.7 dBc, so the model's row
-       misses the slip by 1.9 dB and the transistor row ``sfdr_fast`` catches
-       it.
-     - Faults ``switch_width_slip`` (caught) and ``switch_width_slip_model``
-       (a listed miss in ``signoff/pending``).
+       plate at 0.35, 0.6 and 0.85 V, with the extracted core, and its
+       nonlinear terms from sine records of the whole cell (DR23). With the
+       switch's width slipped the model follows the transistors at ss (60.5
+       against 60.7 dBc on a scratch run), so the model's own row catches the
+       slip.
+     - Faults ``switch_width_slip`` (on ``sfdr_fast_short``) and
+       ``switch_width_slip_model`` (on ``model_sfdr``).
    * - DR18
      - A fault on overstress cannot count while that row fails, and a short
        of M4 crashes the stress bench.
@@ -192,3 +192,46 @@ listed in ``runs.rst`` with their commands.
      - The agreement run leaves the model's kT/C noise out. At ss ten seeds
        with the noise on gave 82.4 to 86.0 dBc against 89.2 dBc without it.
      - ``make seeds``, recorded in ``doc/runs.rst``.
+   * - DR21
+     - At the slow process, 85 C and 1.32 V the clock generator's nand1
+       reaches 1.4033 V, over the overstress limit, while the CI corners
+       left 0.5 mV.
+     - blocking
+     - Loads on the clock generator's light nodes, stronger holding devices
+       and a one-stage gap after phi1 (``design_notes.rst``). ``stress`` gives
+       at most 1.3864 V (ss, -40 C) over the CI corners and the four crossings
+       at 1.32 V, a margin of 13.6 mV.
+     - Row ``overstress_hot`` (ss, 85 C, 1.32 V) in CI; the crossings at
+       -40 and 85 C recorded in ``runs.rst``.
+   * - DR22
+     - The stress figure moves with the time step by more than its margin.
+     - risk
+     - The margin of DR21. At ss the peak is 1.38631 V with 1 ps steps and
+       1.38636 V with 0.5 ps steps; the bench holds its steps near 2 ps across
+       the edges and gives 1.38636 V.
+     - The step check in ``runs.rst``.
+   * - DR23
+     - The model's third harmonic at ss is 1.45 times too large, because the
+       fit cannot tell the slope-dependent terms from the static ones.
+     - blocking
+     - The nonlinear terms come from 32-point sine records at 3.75 and
+       16.25 MHz, which separate the terms that follow the input's slope from
+       those that do not; the linear terms from the settling and level
+       records and the delay from ramps.
+     - ``model_agreement`` at every corner in CI; fault
+       ``switch_width_slip_model`` caught by ``model_sfdr``.
+   * - DR24
+     - CI took 38 minutes, with no room for the buffered cell.
+     - risk
+     - Fine steps only across the stress bench's edges, a larger step
+       limit in the quiet phases, the start states run side by side with
+       the fast-mode record, the model's decks side by side, the ripple tone
+       on three samples, and each fault on the shortest bench that catches
+       it. The direct cell still takes longer than its 15 minutes.
+     - The CI wall time and each bench's run time in ``runs.rst``; the open
+       item ``ci_time`` in ``signoff/pending``.
+   * - DR25
+     - ``make sim`` stops on a fresh clone, with no GDS.
+     - minor
+     - ``sim``, ``psr`` and ``noc`` build the GDS first.
+     - Both README commands on a fresh clone, recorded in ``runs.rst``.

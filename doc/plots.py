@@ -30,8 +30,8 @@ from measure.raw import MeasureError, read
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:green", "ff": "tab:red"}
 SFDR_BENCHES = {
-    "fine": {"bench": "sfdr_fine", "bin": 61, "limit": 66},
-    "fast": {"bench": "sfdr_fast", "bin": 57, "limit": 56},
+    "fine": {"bench": "sfdr_fine", "raw": "sfdr_fine.raw", "bin": 61, "limit": 66},
+    "fast": {"bench": "sfdr_fast", "raw": "start_clock_high.raw", "bin": 57, "limit": 56},
 }
 SKIP = 4
 POINTS = 128
@@ -127,7 +127,7 @@ def held(plot, skip=SKIP, points=POINTS, read=clocked.HOLD):
 def plot_spectrum(runs, mode, out):
     setup = SFDR_BENCHES[mode]
     bench = setup["bench"]
-    cycles = held(runs.raw(bench, "tt", f"{bench}.raw"))
+    cycles = held(runs.raw(bench, "tt", setup["raw"]))
     dbc, spur = spectrum.sfdr(cycles.held, setup["bin"])
     agree(f"{bench} SFDR at tt", dbc, runs.value(bench, bench, "tt"), 0.01)
 
@@ -191,7 +191,7 @@ def plot_read_instant(runs, out):
     for axes, (mode, setup) in zip(panels, SFDR_BENCHES.items()):
         bench = setup["bench"]
         for corner in CORNERS:
-            plot = runs.raw(bench, corner, f"{bench}.raw")
+            plot = runs.raw(bench, corner, setup["raw"])
             period = held(plot).period
             curve = [spectrum.sfdr(held(plot, read=read).held, setup["bin"])[0] for read in READS]
             late = spectrum.sfdr(held(plot).held, setup["bin"])[0]

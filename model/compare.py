@@ -1,5 +1,5 @@
 """The model bench: fit the model at the corner, run it and the transistors on the fine-mode record,
-and print the model's SFDR and its error against the transistors.
+and print the model's SFDR and its error against the transistors (with --own, the model alone).
 
 Runs under signoff as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set).
 """
@@ -7,7 +7,6 @@ import argparse
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -62,31 +61,34 @@ def write_spectra(path, held, transistors):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    parser.add_argument("--own", action="store_true", help="the model's own figure, with no transistor record")
     args = parser.parse_args()
     workdir = Path(args.dir).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temperature, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
-    with ThreadPoolExecutor(2) as pool:
-        record = pool.submit(fit.simulate, workdir, "transistors.sp", transistor_deck(header, netlist))
-        params, _ = fit.fit(workdir, header, netlist, temperature, vdd, corner)
-        record.result()
+    record = [] if args.own else [("transistors.sp", transistor_deck(header, netlist))]
+    fit.run(workdir, record + fit.decks(header, netlist), args.jobs)
+    params, checks = fit.analyse(workdir, temperature, vdd, corner)
     fit.write(params, workdir / "peptrack_fit")
+    print(f"fit_residual_uv = {checks['sine_residual_uv']:.6g}")
 
-    plot = read(workdir / "sfdr_fine.raw")[0]
-    transistors = clocked.sample(plot, SKIP, POINTS).held
     held = run_model(workdir, workdir, "model_record", [f"+bin={TONE_BIN}", f"+points={POINTS + SKIP}"])
     if len(held) != SKIP + POINTS:
         raise MeasureError(f"the model's record holds {len(held)} values, {SKIP + POINTS} expected")
     held = held[SKIP:]
-
     model_dbc, model_spur = spectrum.sfdr(held, TONE_BIN)
+    print(f"sfdr_dbc = {model_dbc:.6g}")
+    print(f"model_spur_bin = {model_spur}")
+    if args.own:
+        return
+
+    transistors = clocked.sample(read(workdir / "sfdr_fine.raw")[0], SKIP, POINTS).held
     transistor_dbc, transistor_spur = spectrum.sfdr(transistors, TONE_BIN)
     write_spectra(workdir / "model_spectrum.csv", held, transistors)
 
-    print(f"sfdr_dbc = {model_dbc:.6g}")
-    print(f"model_spur_bin = {model_spur}")
     print(f"transistor_sfdr_dbc = {transistor_dbc:.6g}")
     print(f"transistor_spur_bin = {transistor_spur}")
     print(f"sfdr_error_db = {abs(model_dbc - transistor_dbc):.6g}")

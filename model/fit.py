@@ -1,4 +1,4 @@
-"""Fit the behavioural model's coefficients at one corner from simulations of the cell's blocks.
+"""Fit the behavioural model's coefficients at one corner from simulations of the whole cell.
 
 Needs SIGNOFF_HEADER and SIGNOFF_NETLIST (the corner's models and the cells, with the drawn core
 extracted), so it runs inside a command bench or under `signoff sim`.
@@ -8,6 +8,7 @@ import json
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,18 +25,34 @@ RSOURCE = 25.0
 # spaced as a full-scale sine spends its time, so that a fit weighs the range as a record does
 LEVELS = tuple(round(VCM + FULL_SCALE * np.sin(np.radians(angle)), 6) for angle in range(-90, 91, 30))
 PEDESTAL_DEGREE = 3
-DELAY_DEGREE = 2
 RON_LEVELS = (0.35, 0.6, 0.85)
 SETTLE = 4
 STEP = 0.01
 HOLD_STEP = 0.1
 PROBE_CHARGE = 2e-15
-# the gate node is boosted early in track, before a cycle's input moves at this share of the period
+# the input steps in track after the gate node is boosted, early in the phase
 BOOSTED = 0.1
 EDGE = 50e-12
+EARLY = 0.15
 
-FINE = {"name": "fine", "period": 25e-9, "speed": 0, "slope": 2 * np.pi * 61 / 128 / 25e-9 * FULL_SCALE}
-FAST = {"name": "fast", "period": 6.25e-9, "speed": 1, "slope": None}
+# short coherent records of full-scale sines, one tone well below and one well above half of the
+# row's 19.06 MHz, so that terms that follow the input's slope separate from those that do not
+SINE_POINTS = 32
+SINE_BINS = (3, 13)
+
+FINE = {"name": "fine", "period": 25e-9, "speed": 0}
+FAST = {"name": "fast", "period": 6.25e-9, "speed": 1}
+
+# coefficients of the nonlinear fit: pedestal p(x), the move since the boost d (b0 + b1 x + b2 x^2),
+# the step from the last sample m, and the sampling shift (delay less lag) against the slope s,
+# q(x) + d (c0 + c1 x + c2 x^2)
+TERMS = ("p0", "p1", "p2", "p3", "b0", "b1", "b2", "m", "q0", "q1", "q2", "c0", "c1", "c2")
+# with sines, the move since the boost and the step from the last sample are each a mix of the input and
+# its slope, so that their linear terms trade against the delay that the known drift and feedthrough are
+# taken over; that delay comes from ramps through the edge at the common mode
+RAMP_SLOPE = 2 * np.pi * 61 / 128 / FINE["period"] * FULL_SCALE
+RAMP_BEFORE = 5e-9
+RAMP_AFTER = 1e-9
 
 
 class Stimulus:
@@ -54,21 +71,19 @@ class Stimulus:
         self.points.append((at, self.points[-1][1]))
         self.points.append((at + edge, value))
 
-    def level(self, value, kind="level", boost=None):
-        # with boost, the input moves after the last read and before this track phase
-        if boost is not None:
-            self.jump(self.start - 0.03 * self.period, boost)
+    def level(self, value, kind="level"):
         # the step in track sets the settling of the switch; it comes after the boost has settled
         self.jump(self.start + BOOSTED * self.period, value - STEP)
         self.jump(self.start + 0.2 * self.period, value)
         self.cycles.append((kind, value, 0.0))
 
-    def ramp(self, value, slope, before=5e-9, after=1e-9):
+    def ramp(self, slope):
+        """Through the common mode at the sampling edge, after a track phase that started there"""
         edge = self.start + self.period / 2 + EDGE / 2
-        self.jump(self.start + BOOSTED * self.period, value - slope * before)
-        self.points.append((edge - before, value - slope * before))
-        self.points.append((edge + after, value + slope * after))
-        self.cycles.append(("ramp", value, slope))
+        self.jump(self.start + BOOSTED * self.period, VCM - slope * RAMP_BEFORE)
+        self.points.append((edge - RAMP_BEFORE, VCM - slope * RAMP_BEFORE))
+        self.points.append((edge + RAMP_AFTER, VCM + slope * RAMP_AFTER))
+        self.cycles.append(("ramp", VCM, slope))
 
     def hold_step(self, value, step):
         self.jump(self.start + BOOSTED * self.period, value)
@@ -96,30 +111,19 @@ class Stimulus:
 
 
 def stimulus(mode):
-    """Levels and ramps, each measured with the input where it was when the gate node was
-    boosted, and after a sample at either end of the range with the boost there or at the level,
-    so that the step from the last sample and the move since the boost each vary apart from the
-    input itself."""
+    """Settling at three inputs, steps in hold and a known charge; in fast mode also the levels,
+    each after a cycle at the mirrored level, as in a record near Nyquist"""
     stim = Stimulus(mode["period"])
     for _ in range(SETTLE):
         stim.level(VCM, "settle")
-    ends = (LEVELS[-1], LEVELS[0])
-    slopes = (mode["slope"], -mode["slope"]) if mode["slope"] else ()
-    for value in LEVELS:
-        stim.level(value, "first")
-        for slope in slopes:
-            stim.level(value)
-            stim.ramp(value, slope)
+    levels = LEVELS if mode is FAST else RON_LEVELS
+    for value in levels:
+        stim.level(2 * VCM - value, "mirror")
         stim.level(value)
-        for end in ends:
-            stim.level(end, "other")
-            stim.level(value, "alternate")
-            stim.level(end, "other")
-            stim.level(value, "alternate", boost=value)
-        for slope in slopes:
-            for end in ends:
-                stim.level(end, "other")
-                stim.ramp(value, slope)
+    if mode is FINE:
+        for slope in (RAMP_SLOPE, -RAMP_SLOPE):
+            stim.level(VCM, "steady")
+            stim.ramp(slope)
     stim.level(VCM, "steady")
     stim.hold_step(VCM, HOLD_STEP)
     stim.level(VCM, "steady")
@@ -129,12 +133,14 @@ def stimulus(mode):
     return stim
 
 
-def deck(mode, stim, header, netlist):
+def cells(header, netlist):
+    return f".include {header}\n.include {netlist}\n.include {ROOT}/cells/peptrack.spice"
+
+
+def level_deck(mode, stim, header, netlist):
     raw = f"fit_{mode['name']}.raw"
-    return f"""model fit, {mode['name']} mode: dc levels with a step in track, ramps through the edge, steps in hold
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/peptrack.spice
+    return f"""model fit, {mode['name']} mode: levels with a step in track, steps in hold and a known charge
+{cells(header, netlist)}
 .param period={mode['period']:.6e} speed={mode['speed']}
 
 vdd vdd 0 pwl(0 0 1n {{vdd}})
@@ -145,12 +151,37 @@ xdut vinp vinn outp outn clk spd vdd 0 peptrack
 iprobe outn outp {stim.probe_pwl()}
 
 .save v(clk) v(source_p) v(source_n) v(vinp) v(vinn) v(outp) v(outn)
-.tran 0.1n {stim.start:.6e} uic
+.tran 0.5n {stim.start:.6e} uic
 
 .control
 run
 set filetype=binary
 write {raw} v(clk) v(source_p) v(source_n) v(vinp) v(vinn) v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def sine_deck(bin_, header, netlist):
+    period = FINE["period"]
+    return f"""model fit, fine mode: full-scale sine at bin {bin_} of {SINE_POINTS}
+{cells(header, netlist)}
+.param period={period:.6e} speed=0
+.param tone={{{bin_}/{SINE_POINTS}/period}}
+
+vdd vdd 0 pwl(0 0 1n {{vdd}})
+vsp source_p 0 sin({VCM} {FULL_SCALE} {{tone}})
+vsn source_n 0 sin({VCM} {-FULL_SCALE} {{tone}})
+.include {ROOT}/benches/fixture.spice
+xdut vinp vinn outp outn clk spd vdd 0 peptrack
+
+.save v(clk) v(outp) v(outn)
+.tran 0.5n {{{SETTLE + SINE_POINTS}*period}} uic
+
+.control
+run
+set filetype=binary
+write sine_{bin_}.raw v(clk) v(outp) v(outn)
 .endc
 .end
 """
@@ -168,18 +199,16 @@ def simulate(workdir, name, text):
 
 
 SIDES = (("source_p", "vinp", "outp", 1), ("source_n", "vinn", "outn", -1))
-EARLY = 0.15
 
 
 class Record:
-    def __init__(self, path, mode, stim):
+    def __init__(self, path, period, cycles):
         self.plot = read(path)[0]
         self.time = self.plot.scale
-        self.period = mode["period"]
-        self.stim = stim
+        self.period = period
         self.edges = clocked.falling_edges(self.time, self.plot["clk"])
-        if len(self.edges) < len(stim.cycles):
-            raise MeasureError(f"{path}: {len(self.edges)} sampling edges for {len(stim.cycles)} cycles")
+        if len(self.edges) < cycles:
+            raise MeasureError(f"{path}: {len(self.edges)} sampling edges for {cycles} cycles")
         for node in self.plot.names[1:]:
             if not np.all(np.isfinite(self.plot[node])):
                 raise MeasureError(f"{path}: {node} is not a number somewhere in the record")
@@ -187,20 +216,22 @@ class Record:
     def at(self, node, time):
         return float(np.interp(time, self.time, self.plot[node]))
 
+
+class LevelRecord(Record):
+    def __init__(self, path, mode, stim):
+        super().__init__(path, mode["period"], len(stim.cycles))
+        self.stim = stim
+
     def cycles(self, kind):
-        """(cycle, side's source, pin and output, side's level and slope) of every cycle of a kind"""
-        for number, (found, value, slope) in enumerate(self.stim.cycles):
+        """(cycle, side's source, pin and output, side's level) of every cycle of a kind"""
+        for number, (found, value, _) in enumerate(self.stim.cycles):
             if found == kind:
                 for source, pin, output, sign in SIDES:
-                    yield number, source, pin, output, VCM + sign * (value - VCM), sign * slope
+                    yield number, source, pin, output, VCM + sign * (value - VCM)
 
     def sample(self, number, source, output, read=EARLY):
         edge = self.edges[number]
         return self.at(source, edge), self.at(output, edge + read * self.period)
-
-    def boost_input(self, number, source):
-        """The source when the gate node is boosted, early in the cycle's track phase"""
-        return self.at(source, (number + BOOSTED / 2) * self.period)
 
     def lag(self, node, reference, start, stop):
         """Area between a node's settled value and its step response, over the step"""
@@ -218,57 +249,34 @@ def pooled(points, degree):
     return np.polyfit(levels - VCM, values, degree)[::-1]
 
 
-def solve(rows, values):
-    rows = np.array(rows, dtype=float)
-    if np.linalg.matrix_rank(rows) < rows.shape[1]:
-        raise MeasureError(f"{len(rows)} cycles do not set {rows.shape[1]} coefficients")
-    return list(np.linalg.lstsq(rows, np.array(values), rcond=None)[0])
-
-
-def pedestal_terms(level, moved, step):
-    """p0 ... p3 x^3, d (b0 + b1 x + b2 x^2) and m times the step from the last sample"""
-    x = level - VCM
-    return [x ** k for k in range(PEDESTAL_DEGREE + 1)] + [moved, moved * x, moved * x * x, step]
-
-
-def pedestal(found, level, moved, step):
-    coefficients = list(found["pedestal"]) + list(found["boost"]) + [found["memory"]]
-    return float(np.dot(pedestal_terms(level, moved, step), coefficients))
-
-
 def polynomial(coefficients, level):
     return sum(c * (level - VCM) ** k for k, c in enumerate(coefficients))
 
 
-def analyse(record, mode):
+def analyse_levels(record, mode):
     period = record.period
     found = {}
 
     # drift from early in hold to the read instant
     drift = []
-    for number, source, _, output, _, _ in record.cycles("level"):
+    for number, source, _, output, _ in record.cycles("level"):
         early = record.sample(number, source, output)[1]
         late = record.sample(number, source, output, clocked.HOLD)[1]
         drift.append((late - early) / ((clocked.HOLD - EARLY) * period))
     found["drift"] = float(np.mean(drift))
 
-    # pedestal against the input at the edge (x) and its move since the gate node was boosted (d):
-    # p(x) + d (b0 + b1 x + b2 x^2)
-    rows, values = [], []
-    for kind in ("first", "level", "alternate"):
-        for number, source, _, output, _, _ in record.cycles(kind):
-            source_value, early = record.sample(number, source, output)
-            moved = source_value - record.boost_input(number, source)
-            step = source_value - record.sample(number - 1, source, output)[0]
-            rows.append(pedestal_terms(source_value, moved, step))
-            values.append(early - source_value)
-    coefficients = solve(rows, values)
-    found["pedestal"], found["boost"], found["memory"] = coefficients[:-4], coefficients[-4:-1], coefficients[-1]
+    # pedestal early in hold, each level after a sample at the mirrored level (fast mode, which
+    # has no sine records)
+    if mode is FAST:
+        found["pedestal"] = list(pooled([(level, record.sample(number, source, output)[1]
+                                          - record.sample(number, source, output)[0])
+                                         for number, source, _, output, level in record.cycles("level")],
+                                        PEDESTAL_DEGREE))
 
     # settling of the top plate to the step in track: area from the source to the pin and to the top
     window = min(7e-9, 0.25 * period)
     source_lag, switch_lag = [], []
-    for number, source, pin, output, level, _ in record.cycles("level"):
+    for number, source, pin, output, level in record.cycles("level"):
         start = number * period + 0.2 * period
         step = record.at(source, start + window) - record.at(source, start - 0.05 * period)
         reference = record.lag(source, 0.0, start, start + window)
@@ -279,9 +287,17 @@ def analyse(record, mode):
     found["source_lag"] = source_lag
     found["switch_lag"] = switch_lag
 
+    # sampling shift at the common mode, from the difference of the sides on ramps through the edge:
+    # held p less held n = 2 s q0 + 2 feedthrough s (after - delay), with no move since the boost
+    found["ramps"] = [(record.stim.cycles[number][2],
+                       record.at("outp", record.edges[number] + clocked.HOLD * period)
+                       - record.at("outn", record.edges[number] + clocked.HOLD * period))
+                      for number, (kind, _, _) in enumerate(record.stim.cycles) if kind == "ramp"]
+
     # hold-mode feedthrough against the settled value at the same level
     feedthrough = []
-    for number, source, _, output, level, step in record.cycles("hold_step"):
+    for number, source, _, output, _ in record.cycles("hold_step"):
+        step = record.stim.cycles[number][2] * (1 if output == "outp" else -1)
         _, stepped = record.sample(number, source, output, clocked.HOLD)
         _, settled = record.sample(number - 1, source, output, clocked.HOLD)
         feedthrough.append((stepped - settled) / step)
@@ -301,67 +317,126 @@ def analyse(record, mode):
     return found
 
 
-def sampling_delay(record, found, lag):
-    """Delay from clk's falling edge to the sample, from held values of ramps through the edge:
-    delay(x) + d (c0 + c1 x + c2 x^2), with d the input's move since the gate node was boosted.
+class SineRecord(Record):
+    """Held values of a full-scale sine against the source, which the deck gives exactly"""
 
-    A ramp of slope s is held at u + (delay - lag) s + pedestal(u, d), and the input's move after
-    the sample reaches the held node through the feedthrough gain.
-    """
-    rows, values = [], []
-    for number, source, _, output, level, slope in record.cycles("ramp"):
-        edge = record.edges[number]
-        source_value, early = record.sample(number, source, output)
-        moved_after = record.at(source, edge + EARLY * record.period) - source_value
-        moved = source_value - record.boost_input(number, source)
-        step = source_value - record.sample(number - 1, source, output)[0]
-        error = early - source_value - pedestal(found, source_value, moved, step)
-        shift = (error - found["feedthrough"] * moved_after) / slope
-        for _ in range(2):
-            delay = shift + polynomial(lag, source_value)
-            shift = (error - found["feedthrough"] * (moved_after - slope * delay)) / slope
-        x = source_value - VCM
-        rows.append([x ** k for k in range(DELAY_DEGREE + 1)] + [moved, moved * x, moved * x * x])
-        values.append(shift + polynomial(lag, source_value))
-    return solve(rows, values)
+    def __init__(self, path, bin_):
+        super().__init__(path, FINE["period"], SETTLE + SINE_POINTS)
+        self.frequency = bin_ / SINE_POINTS / self.period
+
+    def source(self, sign, time, derivative=0):
+        phase = 2 * np.pi * self.frequency * np.asarray(time)
+        scale = sign * FULL_SCALE * (2 * np.pi * self.frequency) ** derivative
+        return (VCM if derivative == 0 else 0) + scale * np.sin(phase + derivative * np.pi / 2)
+
+    def samples(self, found):
+        """Per side and sample: the regressors of TERMS and what the held value leaves for them.
+
+        The model holds x(t + delay) - lag s + p(x) + d b(x) + m step and then drifts and feeds the
+        input through, so the drift, the feedthrough and the curvature of the input over the delay,
+        all known, are taken off before the fit.
+        """
+        edges = self.edges[SETTLE - 1:SETTLE + SINE_POINTS]
+        delay = found["delay0"]
+        rows, values = [], []
+        for sign, output in ((1, "outp"), (-1, "outn")):
+            x_all = self.source(sign, edges) - VCM
+            for k in range(1, len(edges)):
+                edge = edges[k]
+                x, step = x_all[k], x_all[k] - x_all[k - 1]
+                slope = float(self.source(sign, edge, 1))
+                moved = x - (float(self.source(sign, edge - self.period / 2)) - VCM)
+                read = edge + clocked.HOLD * self.period
+                sampled = edge + delay
+                held = self.at(output, read) - VCM
+                known = (found["drift"] * (read - sampled)
+                         + found["feedthrough"] * float(self.source(sign, read) - self.source(sign, sampled))
+                         + float(self.source(sign, sampled)) - VCM - x - slope * delay)
+                rows.append([1, x, x * x, x ** 3, moved, moved * x, moved * x * x, step,
+                             slope, slope * x, slope * x * x, slope * moved, slope * moved * x, slope * moved * x * x])
+                values.append(held - x - known)
+        return np.array(rows), np.array(values)
 
 
-def fit(workdir, header, netlist, temperature, vdd, corner):
-    from concurrent.futures import ThreadPoolExecutor
+def solve(rows, values):
+    # each column scaled to unit size, so that the rank test does not see the units
+    scale = np.linalg.norm(rows, axis=0)
+    if not np.all(scale > 0):
+        raise MeasureError("a term of the fit is zero on every sample")
+    scaled = rows / scale
+    if np.linalg.matrix_rank(scaled, tol=1e-9) < rows.shape[1]:
+        raise MeasureError(f"{len(rows)} samples do not set {rows.shape[1]} coefficients")
+    solution = np.linalg.lstsq(scaled, values, rcond=None)[0] / scale
+    residual = values - rows @ solution
+    return solution, float(np.sqrt(np.mean(residual ** 2)))
 
+
+def ramp_shift(found):
+    """The sampling shift q0 from the ramps, through the delay that it sets"""
+    if len(found["ramps"]) < 2 or {np.sign(slope) for slope, _ in found["ramps"]} != {-1.0, 1.0}:
+        raise MeasureError(f"the shift needs ramps of both slopes, the record holds {len(found['ramps'])}")
+    shift = 0.0
+    for _ in range(3):
+        delay = shift + found["lag"][0]
+        shift = float(np.mean([difference / (2 * slope) for slope, difference in found["ramps"]])) \
+            - found["feedthrough"] * (RAMP_AFTER - delay)
+    return shift
+
+
+def fit_sines(records, found):
+    """The nonlinear terms from the sine records, with the lag of the switch from the settling fit"""
+    found["delay0"] = ramp_shift(found) + found["lag"][0]
+    parts = [record.samples(found) for record in records]
+    solution, residual = solve(np.concatenate([part[0] for part in parts]), np.concatenate([part[1] for part in parts]))
+    return dict(zip(TERMS, solution)), residual
+
+
+def decks(header, netlist):
+    """(file name, text) of every deck the fit reads"""
     stimuli = {mode["name"]: stimulus(mode) for mode in (FINE, FAST)}
-    jobs = [(f"fit_{mode['name']}.sp", deck(mode, stimuli[mode["name"]], header, netlist)) for mode in (FINE, FAST)]
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        list(pool.map(lambda job: simulate(workdir, *job), jobs))
+    found = [(f"fit_{mode['name']}.sp", level_deck(mode, stimuli[mode["name"]], header, netlist)) for mode in (FINE, FAST)]
+    return found + [(f"sine_{bin_}.sp", sine_deck(bin_, header, netlist)) for bin_ in SINE_BINS]
 
-    record = Record(workdir / "fit_fine.raw", FINE, stimuli["fine"])
-    fine = analyse(record, FINE)
-    fast = analyse(Record(workdir / "fit_fast.raw", FAST, stimuli["fast"]), FAST)
+
+def run(workdir, named_decks, jobs=1):
+    with ThreadPoolExecutor(jobs) as pool:
+        list(pool.map(lambda deck: simulate(workdir, *deck), named_decks))
+
+
+def fit(workdir, header, netlist, temperature, vdd, corner, jobs=1):
+    run(workdir, decks(header, netlist), jobs)
+    return analyse(workdir, temperature, vdd, corner)
+
+
+def analyse(workdir, temperature, vdd, corner):
+    stimuli = {mode["name"]: stimulus(mode) for mode in (FINE, FAST)}
+    fine = analyse_levels(LevelRecord(workdir / "fit_fine.raw", FINE, stimuli["fine"]), FINE)
+    fast = analyse_levels(LevelRecord(workdir / "fit_fast.raw", FAST, stimuli["fast"]), FAST)
     cfine, cfast = fine["capacitance"], fast["capacitance"]
 
     # on-resistance from the switch's settling at three inputs, exactly through them
-    switch = [(level, lag) for level, lag in fine["switch_lag"] if round(level, 6) in RON_LEVELS]
-    ron = pooled([(level, lag / cfine) for level, lag in switch], 2)
+    ron = pooled([(level, lag / cfine) for level, lag in fine["switch_lag"]], 2)
     cin = float(np.mean([lag for _, lag in fine["source_lag"]])) / RSOURCE - cfine
-    lag = [RSOURCE * (cin + cfine) + ron[0] * cfine] + [c * cfine for c in ron[1:]]
+    fine["lag"] = [RSOURCE * (cin + cfine) + ron[0] * cfine] + [c * cfine for c in ron[1:]]
 
-    delay = sampling_delay(record, fine, lag)
+    terms, residual = fit_sines([SineRecord(workdir / f"sine_{bin_}.raw", bin_) for bin_ in SINE_BINS], fine)
+    delay = [terms[f"q{k}"] + fine["lag"][k] for k in range(3)]
 
-    # the pedestal is read early in hold; the model applies it at the sample and drifts from there
-    for found, mode in ((fine, FINE), (fast, FAST)):
-        found["pedestal"][0] -= found["drift"] * (EARLY * mode["period"] - delay[0])
+    # the fast pedestal is read early in hold; the model applies it at the sample and drifts from there
+    fast["pedestal"][0] -= fast["drift"] * (EARLY * FAST["period"] - delay[0])
 
     params = {
         "corner": corner, "vdd": vdd, "temperature": temperature, "rsource": RSOURCE, "vcm": VCM,
         "cfine": cfine, "cfast": cfast, "cin": cin,
-        "ron": list(ron), "delay": list(delay[:-3]), "delay_boost": list(delay[-3:]),
-        "pedestal_fine": list(fine["pedestal"]), "pedestal_fast": list(fast["pedestal"]),
-        "boost_fine": list(fine["boost"]), "boost_fast": list(fast["boost"]),
-        "memory_fine": fine["memory"], "memory_fast": fast["memory"],
+        "ron": list(ron), "delay": delay, "delay_boost": [terms[f"c{k}"] for k in range(3)],
+        "pedestal_fine": [terms[f"p{k}"] for k in range(4)], "pedestal_fast": list(fast["pedestal"]),
+        "boost_fine": [terms[f"b{k}"] for k in range(3)], "boost_fast": [0.0, 0.0, 0.0],
+        "memory_fine": terms["m"], "memory_fast": 0.0,
         "feedthrough_fine": fine["feedthrough"], "feedthrough_fast": fast["feedthrough"],
         "drift_fine": fine["drift"], "drift_fast": fast["drift"],
     }
     checks = {
+        "sine_residual_uv": 1e6 * residual,
         "fine_lag": fine["switch_lag"], "fast_lag": fast["switch_lag"],
         "fine_source_lag": fine["source_lag"], "fast_source_lag": fast["source_lag"],
     }
@@ -390,11 +465,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--out", help="parameter file, without suffix (default: DIR/peptrack_fit)")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     args = parser.parse_args()
     workdir = Path(args.dir).resolve()
     params, checks = fit(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                          float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
-                         os.environ.get("SIGNOFF_CORNER", "unknown"))
+                         os.environ.get("SIGNOFF_CORNER", "unknown"), args.jobs)
     write(params, args.out or workdir / "peptrack_fit")
     (workdir / "fit_checks.json").write_text(json.dumps(checks, indent=1) + "\n")
 

@@ -1,0 +1,21 @@
+ripple on vdd against the held value, fast mode, full-scale 71.25 MHz tone
+.include cells/peptrack.spice
+.param period=6.25n speed=1
+.param tone={57/128/period}
+
+* 20 mV, 10 MHz on the ramped supply
+vsupply supply 0 pwl(0 0 1n {vdd})
+vripple vdd supply sin(0 0.02 10meg)
+vsp source_p 0 sin(0.6 0.25 {tone})
+vsn source_n 0 sin(0.6 -0.25 {tone})
+.include benches/fixture.spice
+xdut vinp vinn outp outn clk spd vdd 0 peptrack
+
+.save v(clk) v(vinp) v(vinn) v(outp) v(outn)
+
+.control
+tran 0.5n 825n uic
+set filetype=binary
+write psr_tone.raw v(clk) v(vinp) v(vinn) v(outp) v(outn)
+.endc
+.end
