@@ -138,8 +138,8 @@ path sets the sampling instant and its delay follows vdd. The benches drive clk
 from a pulse source with 50 ps edges behind 50 ohm. Their comparator is reset
 until 0.46 of the period after the sampling edge, and the held value is read at
 0.45, just before it fires. The transient benches ramp vdd from empty
-capacitors with clk high, and the start_states bench also covers a start with
-clk low.
+capacitors with clk high, and the fast-mode SFDR bench also starts with clk low
+and with the disabled bottom plates set.
 
 Operating conditions and corners
 --------------------------------
@@ -172,15 +172,16 @@ Figures are given at three corners:
      - 85 C
      - bcs
 
-Two rows set their own conditions. The noise row runs at 85 C at each corner,
-and the overstress row at 1.32 V at each corner. The mismatch rows run fixed
+Three rows set their own conditions. The noise row runs at 85 C at each corner,
+the overstress row at 1.32 V at each corner, and a second overstress row at the
+slow process, 1.32 V and 85 C. The mismatch rows run fixed
 seeds at tt.
 
 Results
 -------
 
 Every figure in the two tables of rows below is from one run, called the CI run
-here. It is the ``.ci/run`` of 2026-12-25 on a clean clone of commit 906e0ef,
+here. It is the ``.ci/run`` of 2026-12-25 on a clean clone of commit ec8cb1f,
 which ran ``signoff run`` on ``signoff/peptrack.toml`` and
 ``signoff/peptrack_core.toml``. The view is the netlist that the figure was
 simulated on:
@@ -229,36 +230,36 @@ These rows are locked in ``signoff/peptrack.limits.toml`` and
    * - vgs_spread: switch VGS over 0.35 to 0.85 V, whole cell
      - at most 100 mV
      - 55.4 mV
-     - 81.9 mV
-     - 88.0 mV
+     - 83.0 mV
+     - 87.9 mV
      - extracted core
      - CI run
    * - core_vgs_spread: switch VGS over 0.35 to 0.85 V, core alone
      - at most 100 mV
      - 55.0 mV
-     - 73.3 mV
+     - 76.5 mV
      - 87.6 mV
      - extracted core
      - CI run
    * - sfdr_fine: SFDR, fine mode, 19.0625 MHz
      - at least 66 dBc
-     - 98.9 dBc
-     - 92.5 dBc
+     - 98.8 dBc
+     - 93.4 dBc
      - 87.0 dBc
      - extracted core
      - CI run
    * - sfdr_fine_stretch: the same figure (stretch row, gates nothing)
      - at least 72 dBc
-     - 98.9 dBc
-     - 92.5 dBc
+     - 98.8 dBc
+     - 93.4 dBc
      - 87.0 dBc
      - extracted core
      - CI run
    * - sfdr_fast: SFDR, fast mode, 71.25 MHz
      - at least 56 dBc
-     - 74.0 dBc
-     - 65.7 dBc
-     - 73.7 dBc
+     - 74.1 dBc
+     - 65.8 dBc
+     - 73.8 dBc
      - extracted core
      - CI run
    * - noise_fine: sampled differential noise, fine mode, 85 C (estimate)
@@ -271,14 +272,14 @@ These rows are locked in ``signoff/peptrack.limits.toml`` and
    * - psr_fine: rejection of 10 MHz ripple on vdd, fine mode, 10 mismatch
        samples
      - at least 40 dB
-     - 53.0 to 55.0 dB
+     - 53.0 to 54.9 dB
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - psr_fast: the same in fast mode
      - at least 40 dB
-     - 54.3 to 56.5 dB
+     - 53.7 to 55.6 dB
      - not a corner of this row
      - not a corner of this row
      - extracted core
@@ -293,35 +294,35 @@ These rows are locked in ``signoff/peptrack.limits.toml`` and
      - CI run
    * - overstress: largest \|VGS\|, \|VGD\| or \|VDS\| at 1.32 V, both modes
      - at most 1.40 V
-     - 1.395 V
-     - 1.3995 V
-     - 1.388 V
+     - 1.380 V
+     - 1.386 V
+     - 1.380 V
      - extracted core
      - CI run
    * - power_fine: supply power, fine mode, full-scale input
      - at most 200 uW
-     - 24.4 uW
+     - 26.1 uW
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - power_fast: supply power, fast mode, full-scale input
      - at most 600 uW
-     - 97.2 uW
+     - 104.2 uW
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - model_agreement: model's fine-mode SFDR against the transistors'
      - within 3 dB
-     - 2.3 dB
-     - 3.3 dB, not met
-     - 2.2 dB
+     - 0.15 dB
+     - 1.47 dB
+     - 0.47 dB
      - model and extracted core
      - CI run
 
-Every row but model_agreement is met. The overstress row is met by 0.5 mV at
-ss. The SFDR rows take 128
+Every row is met at every corner. The overstress row leaves 13.6 mV at ss. The
+SFDR rows take 128
 held samples after 4 settling cycles into a coherent FFT with no window. SFDR is
 the fundamental over the largest other bin, DC excluded.
 
@@ -354,23 +355,23 @@ project's CI as the specification's rows do.
      - Run
    * - gap_fall: phi1 falling to phi2 rising
      - 100 to 400 ps
-     - 221 ps
-     - 353 ps
-     - 160 ps
+     - 189 ps
+     - 299 ps
+     - 135 ps
      - schematic
      - CI run
    * - gap_rise: phi2 falling to phi1 rising
      - 100 to 400 ps
-     - 242 ps
-     - 388 ps
-     - 171 ps
+     - 240 ps
+     - 373 ps
+     - 174 ps
      - schematic
      - CI run
    * - start_states: fast-mode SFDR spread over four start states
      - at most 1 dB
-     - 0.09 dB
-     - 0.05 dB
      - 0.06 dB
+     - 0.09 dB
+     - 0.04 dB
      - extracted core
      - CI run
    * - bottom_plates: lowest voltage of a disabled bottom plate, fast mode
@@ -394,11 +395,25 @@ project's CI as the specification's rows do.
      - -51.6 dB
      - extracted core
      - CI run
-   * - the model's own fine-mode SFDR
+   * - overstress_hot: the overstress row at ss, 1.32 V and 85 C
+     - at most 1.40 V
+     - not a corner of this row
+     - 1.385 V
+     - not a corner of this row
+     - extracted core
+     - CI run
+   * - sfdr_fast_short: SFDR, fast mode, 65 MHz (bin 13 of 32)
+     - at least 56 dBc
+     - 73.0 dBc
+     - 65.6 dBc
+     - 73.9 dBc
+     - extracted core
+     - CI run
+   * - model_sfdr: the model's own fine-mode SFDR
      - at least 66 dBc
-     - 96.6 dBc
-     - 89.2 dBc
-     - 89.2 dBc
+     - 98.7 dBc
+     - 94.8 dBc
+     - 86.5 dBc
      - model
      - CI run
 
@@ -408,7 +423,12 @@ bench. Hold-mode feedthrough is the change of the held value against a 0.5 V
 differential input step in hold. Its -40 dB bound keeps a full-scale step within
 the 1% of full scale that the function rows allow. The model's own SFDR row
 holds the model to the specification's 66 dBc, so that a slip in a block moves
-a checked figure of the model.
+a checked figure of the model. The second overstress row holds the crossing of
+the ranges with the least margin, and the 65 MHz row holds the fast-mode limit
+at a second tone on a 32-point record, the shortest that shows the switch's
+on-resistance. psr_tone, a stretch row that gates nothing, gives the sidebands
+of the ripple on a full-scale 71.25 MHz tone in fast mode, three mismatch
+samples at tt: 32.4 to 32.7 dB below the ripple, under its 40 dB.
 
 Other figures
 ~~~~~~~~~~~~~
@@ -423,15 +443,18 @@ These figures gate nothing.
      - Value
      - Source
    * - Fast-mode SFDR with the held value read at 0.15 of the period, ss
-     - 70.4 dBc
+     - 70.5 dBc
      - CI run
-   * - Sidebands of 20 mV, 10 MHz ripple on vdd with the 71.25 MHz tone, fast
-       mode, below the ripple, 10 mismatch samples at tt
-     - 32.5 to 33.3 dB
+   * - Delay from clk falling to phi1_n rising, tt, ss and ff
+     - 112, 165 and 83 ps
      - CI run
-   * - Weakest crossing of the specification's ranges: fast-mode SFDR at ss
-       with bcs passives, before the overstress redesign (not rerun since)
-     - 62.9 dBc
+   * - Largest device voltage at 1.32 V at the crossings of process and
+       temperature (ss at 85 C, ff at -40 C, tt at -40 and 85 C)
+     - 1.385 V at most
+     - ``doc/design_notes.rst``
+   * - Weakest crossings of the specification's ranges: gate-source spread
+       and fast-mode SFDR at ss with bcs passives
+     - 97.6 mV and 63.2 dBc
      - ``doc/runs.rst``
    * - Drawn core, one side
      - 80.06 by 40.53 um, 3245 um2
@@ -461,11 +484,11 @@ inversion layer screens, and no row of the specification counts it. One run of
 the stress bench with the models' check on (SWSOA = 1), before the overstress
 redesign, is recorded in ``doc/runs.rst``.
 
-The overstress row is met with little margin. At ss and 1.32 V the largest
-voltage is 1.3995 V, across the pull-down of the clock generator's pre-driver
-(xpre1) as the bench clock's 50 ps edge couples into its lightly loaded nodes.
-The driver's worst devices reach 1.382 V (M6 against CB's bottom-plate dip at
-each start of track), and the bank's 1.362 V.
+At ss and 1.32 V the largest voltage is 1.386 V, across the pull-down of the
+clock generator's pre-driver (xpre1) as track_n rises at the sampling edge. The
+clock generator's light nodes carry gate loads that hold them near their rails
+against the edges that couple into them. The driver's worst devices reach
+1.383 V (M4 of the n side and M7), and the bank's 1.362 V.
 
 Behavioural model
 -----------------
@@ -497,15 +520,21 @@ the held capacitance of the mode.
      - out = held + drift (t - ts) + g (u(t) - u(ts))
 
 ``model/fit.py`` takes every coefficient at one corner from transient runs of
-the whole cell with the extracted core: the settling of a 10 mV step in track
-at 0.35, 0.6 and 0.85 V (Ron and cin), a known charge pushed into the held
-nodes in hold (C), dc levels and ramps at the specification's tone's slope
-through the sampling edge at seven levels, each after samples and boosts at
-the same level and at either end of the range (pedestal, memory and delay; the
-ramps run at the tone's largest slope from 5 ns before the edge),
-and steps in hold (g and drift). The model bench runs the fit, the model in
-Icarus and the transistors on the 128-point fine-mode record, and prints the
-model's SFDR and its difference from the transistors'. The model runs without
+the whole cell with the extracted core. The linear terms come from a short
+record: the settling of a 10 mV step in track at 0.35, 0.6 and 0.85 V (Ron and
+cin), a known charge pushed into the held nodes in hold (C), steps in hold (g
+and drift), and ramps through the sampling edge at the common mode, which give
+the delay over which the drift and g are taken off. The pedestal, memory and
+delay terms of fine mode come from 32-point coherent records of full-scale
+sines at 3.75 and 16.25 MHz (bins 3 and 13 of 32), fitted sample by sample on
+both sides. The terms that follow the input's slope appear in quadrature with
+the static ones at the third harmonic, and in proportion to the tone, so the
+two tones separate them. Fast mode takes its pedestal from seven levels, each
+after a sample at the mirrored level. The model bench runs the fit, the model
+in Icarus and the transistors on the 128-point fine-mode record at
+19.0625 MHz, which the fit never reads, and prints the model's SFDR and its
+difference from the transistors'. A second bench, ``model_own``, runs the fit
+and the model alone for the model's own row. The model runs without
 its kT/C noise there, because at ss one seed's largest noise bin lies above the
 third harmonic (``doc/runs.rst``). An unknown spd, an unknown clk or a held
 node that has not tracked for 20 time constants since power-up gives an unknown
@@ -542,7 +571,7 @@ agree with the CI run's to the digits given in the tables. After a whole
 .. figure:: plots/spectrum_fast.png
 
    Fast-mode spectrum at tt on the extracted core, from
-   the ``sfdr_fast`` bench: 128 held samples of the
+   the ``sfdr_fast`` bench (the record that starts with clk high): 128 held samples of the
    71.25 MHz tone at 160 MS/s, read at 0.45 of the period.
 
 .. figure:: plots/vgs.png
@@ -575,7 +604,7 @@ agree with the CI run's to the digits given in the tables. After a whole
 .. figure:: plots/layout.png
 
    The drawn core (one side), built by ``make gds`` from
-   ``layout/peptrack_core.py`` at commit 906e0ef and drawn with the kit's
+   ``layout/peptrack_core.py`` at commit ec8cb1f and drawn with the kit's
    KLayout layer properties. CB is on the left, the driver and the switch in
    the middle, and the bank of four units on the right.
 
@@ -592,16 +621,10 @@ What is open
 
 ``signoff/pending`` lists every open item. In plain words:
 
-- model_agreement is missed at ss by 0.3 dB: the model reads 89.2 dBc where
-  the transistors read 92.5 dBc, a difference of 3.3 dB against the 3 dB
-  limit. At ss the model's third harmonic has the transistors' phase but is
-  too large. Thirteen fits are recorded in ``doc/design_notes.rst``. The row
-  is met at tt (2.3 dB) and ff (2.2 dB).
-- The switch-width slip moves the model's own SFDR row from 89.2 to 67.9 dBc
-  at ss, where the transistors fall to 60.7 dBc, so the model's row misses the
-  slip by 1.9 dB. The slip is caught on transistors by the fast-mode SFDR row,
-  and the model's row stays a listed miss.
 - The noise bench's integral to 1000 GHz lies 2.8 to 3.0% above the integral to
   100 GHz on the extracted core (98.8 against 96.1 uV at tt), outside the 2%
   that the design review asks of the three upper limits. Both are below the
   110 uV limit.
+- The direct cell's CI takes longer than the 15 minutes that the CPU budget
+  gives it (34 min 35 s for the CI run on 8 cores).
+- The buffered cell, peptrack_fa, is not built yet.

@@ -232,13 +232,14 @@ Crossings
 
 Each block's shortest bench was run once at the crossings of the
 specification's ranges, with ``signoff sim signoff/crossings/peptrack_crossings.toml
-BENCH`` (all four corners of that file), on the extracted core with the shield
-and on the clock generator's schematic, with ``reltol=1e-5`` in the fixture.
-The corners are ss at 1.32 V and -40 C (wcs passives), ff at 1.08 V and 85 C
-(bcs passives), ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and
-85 C with wcs passives. ``boost``, ``noc`` and ``track`` cover the driver, the
-clock generator and the bank in both modes, and ``sfdr_fine`` and ``sfdr_fast``
-the switch in both modes.
+noc boost track sfdr_fine sfdr_fast --corner
+ss_high_supply,ff_low_supply,ss_bcs_passives,ff_wcs_passives`` on commit ec8cb1f,
+on the extracted core and on the clock generator's schematic. The corners are ss
+at 1.32 V and -40 C (wcs passives), ff at 1.08 V and 85 C (bcs passives), ss at
+1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives.
+``boost``, ``noc`` and ``track`` cover the driver, the clock generator and the
+bank, and ``sfdr_fine`` and ``sfdr_fast`` the switch in both modes and the start
+states.
 
 .. list-table::
    :header-rows: 1
@@ -250,55 +251,198 @@ the switch in both modes.
      - ff, wcs
      - limit
    * - ``noc`` gap_fall_ps
-     - 182
-     - 183
-     - 295
-     - 135
+     - 180
+     - 189
+     - 291
+     - 138
      - 100 to 400
    * - ``noc`` gap_rise_ps
-     - 227
-     - 235
-     - 382
-     - 168
+     - 225
+     - 244
+     - 374
+     - 174
      - 100 to 400
-   * - ``boost`` vgs_spread_mv
-     - 38.8
-     - 56.8
-     - 63.0
-     - 57.6
-     - at most 100
-   * - ``track`` held_error_mv, fine mode
-     - 3.9
-     - 4.8
-     - 5.0
-     - 3.6
-     - at most 10
-   * - ``track`` fast_held_error_mv (gain 0.970 to 0.974)
-     - 15.9
-     - 18.6
-     - 17.9
-     - 16.0
+   * - ``noc`` delay_ps, clk to phi1_n
+     - 108
+     - 110
+     - 163
+     - 83
      - no row
+   * - ``boost`` vgs_spread_mv
+     - 44.4
+     - 71.9
+     - 97.6
+     - 77.5
+     - at most 100
+   * - ``track`` held_error_mv
+     - 3.8
+     - 4.5
+     - 4.9
+     - 3.2
+     - at most 10
    * - ``sfdr_fine`` sfdr_dbc
-     - 101.7
-     - 95.6
-     - 92.7
-     - 93.7
+     - 101.3
+     - 92.5
+     - 90.4
+     - 89.3
      - at least 66
    * - ``sfdr_fast`` sfdr_dbc
-     - 85.1
-     - 72.7
-     - 62.9
-     - 78.1
+     - 84.0
+     - 72.5
+     - 63.2
+     - 75.5
      - at least 56
+   * - ``sfdr_fast`` sfdr_spread_db
+     - 0.31
+     - 0.13
+     - 0.04
+     - 0.06
+     - at most 1
+   * - ``sfdr_fast`` plate_min_v
+     - 0.304
+     - 0.304
+     - 0.308
+     - 0.301
+     - at least -0.1
 
-No block stopped working and no row was missed. The crossing of ss with bcs
-passives is the weakest case of both modes. Before the bank's shield was
-drawn it gave 57.1 dBc in fast mode, and the shield was drawn for it (see the
-design notes). The noc figures are from the clock generator's own bench, which
-keeps ngspice's default tolerance. The same benches on the schematic, before
-the core was drawn and with ``reltol=1e-4``, gave at least 65.5 dBc in fast
-mode and 90.0 dBc in fine mode at these crossings.
+No block stopped working and no row was missed. The gate-source spread at ss with
+bcs passives, 97.6 mV, leaves 2.4 mV: the switch's gate is still rising at
+0.85 V when ``boost`` reads it late in a fast-mode track phase (Ron 302 ohm there,
+against 76 ohm at 0.35 V). The crossings were last run before the first overstress
+redesign, whose wider M2 raised the spread at ss from 52.1 to 81.9 mV, and gave
+63.0 mV here then; the two redesigns were not run apart at this crossing. The
+fast-mode SFDR at ss with bcs passives, 63.2 dBc, is the weakest case of both
+modes, as before (62.9 dBc).
+
+Overstress at the crossings of process and temperature at 1.32 V was run with
+``signoff sim signoff/peptrack.toml stress --corner C --at temp=T`` on commit
+4d4796b (``design_notes.rst``): 1.3851 V at ss and 85 C, 1.3769 V at ff and -40 C,
+1.3793 V at tt and -40 C and 1.3819 V at tt and 85 C. The corners ``ss_hot``,
+``ff_cold``, ``tt_cold`` and ``tt_hot`` of the crossings file repeat them.
+
+Steps of the stress bench (DR22)
+--------------------------------
+
+The ``stress`` deck of the ``signoff sim signoff/peptrack.toml stress --corner
+ss`` run on commit 4d4796b, rerun by ngspice alone with the forcing source
+removed and a 1 ps or 0.5 ps step limit over the whole of its four records, and
+scanned by ``python3 -m measure stress``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - steps
+     - stress_max_v
+     - time points
+     - run time
+   * - 1 ps throughout
+     - 1.38631 V
+     - 150 000
+     - 499 s
+   * - 0.5 ps throughout
+     - 1.38636 V
+     - 300 000
+     - 961 s
+   * - the bench: about 2 ps in the windows, the tolerance outside
+     - 1.38636 V
+     - 42 000
+     - 100 to 400 s (see below)
+
+The worst device is xpre1's nmos in all three, and the worst device of each block
+agrees within 0.1 mV. The run times were taken with other runs on the machine.
+Before the bench took its windows, a 5 ps limit moved the ss figure by 0.85 mV
+(design review DR22).
+
+Step limit in the quiet phases
+------------------------------
+
+The transient benches other than ``stress`` and ``noc`` limit the step to 0.5 ns
+where they limited it to 0.1 ns, which in fine mode set the step through the
+quiet part of each phase. Copies of the CI decks at tt on commit c1e6549, run by
+ngspice alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 0.1 ns
+     - 0.5 ns
+     - time points
+   * - ``sfdr_fine`` sfdr_dbc
+     - 98.93 dBc
+     - 98.58 dBc
+     - 66 158 and 43 776
+   * - ``sfdr_fine`` held_error_mv
+     - 7.800 mV
+     - 7.797 mV
+     -
+   * - ``sfdr_fast`` sfdr_dbc
+     - 74.02 dBc
+     - 73.97 dBc
+     - 41 570 and 38 731
+
+The 0.35 dB in fine mode is a change of 0.2 uV in a spur 99 dB under the tone.
+A 2 ns limit gave 74.01 dBc in fast mode. The CI run of ec8cb1f, with the mended
+clock generator, gives 98.8 dBc in fine mode at tt.
+
+Benches after the clock generator's mend
+----------------------------------------
+
+The CI run of ec8cb1f against the README's figures of commit 906e0ef, before the
+mend and the bench changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - before (tt, ss, ff)
+   * - ``stress`` stress_max_v at 1.32 V
+     - 1.3803 V
+     - 1.3864 V
+     - 1.3798 V
+     - 1.395, 1.3995, 1.388 V
+   * - ``noc`` gap_fall_ps
+     - 189.2
+     - 298.6
+     - 134.6
+     - 220.6, 353.4, 159.8
+   * - ``noc`` gap_rise_ps
+     - 239.7
+     - 373.4
+     - 174.2
+     - 241.7, 388.3, 171.3
+   * - ``noc`` delay_ps, clk to phi1_n
+     - 111.7
+     - 164.7
+     - 82.6
+     - 98.8, 147.0, 72.9
+   * - ``sfdr_fine`` sfdr_dbc
+     - 98.8
+     - 93.4
+     - 87.0
+     - 98.9, 92.5, 87.0
+   * - ``sfdr_fast`` sfdr_dbc
+     - 74.1
+     - 65.8
+     - 73.8
+     - 74.0, 65.7, 73.7
+   * - ``boost`` vgs_spread_mv
+     - 55.4
+     - 83.0
+     - 87.9
+     - 55.4, 81.9, 88.0
+   * - power, fine and fast mode, tt
+     - 26.1 and 104.2 uW
+     -
+     -
+     - 24.4 and 97.2 uW
+
+The ripple sidebands on the fast-mode tone (psr_tone_db) read 32.4 to 32.7 dB
+over three samples, against 32.5 to 33.3 dB over ten samples before. The longer
+delay from clk to phi1_n did not lower them measurably.
 
 CI run time with the extracted core
 -----------------------------------
@@ -312,10 +456,13 @@ copy as well; its violation lines now say ``LU.b violated``.
 Behavioural model
 -----------------
 
-The model bench in the ``.ci/run`` of commit 906e0ef (2026-12-25), with the fit
-of attempt 12 in ``doc/design_notes.rst``. The model runs without kT/C noise. Both
-records are 128 points of 19.0625 MHz at 40 MS/s, and the largest spur of both
-is the third harmonic (bin 55).
+The model bench in the ``.ci/run`` of commit ec8cb1f (2026-12-25), with the fit
+of attempt 14 in ``doc/design_notes.rst``: nonlinear terms from sine records at
+bins 3 and 13 of 32, compared at 19.0625 MHz, which the fit never reads. The
+model runs without kT/C noise. Both records are 128 points at 40 MS/s, and the
+largest spur of both is the third harmonic (bin 55). ``fit_residual_uv`` is
+the rms of what the fourteen terms leave of the two sine records, mostly their
+second harmonic on each side, which cancels between the sides.
 
 .. list-table::
    :header-rows: 1
@@ -324,18 +471,60 @@ is the third harmonic (bin 55).
      - model
      - transistors
      - error
+     - fit residual
    * - tt
-     - 96.6 dBc
-     - 98.9 dBc
-     - 2.3 dB
+     - 98.7 dBc
+     - 98.8 dBc
+     - 0.15 dB
+     - 9.5 uV
    * - ss
-     - 89.2 dBc
-     - 92.5 dBc
-     - 3.3 dB (missed)
+     - 94.8 dBc
+     - 93.4 dBc
+     - 1.47 dB
+     - 8.7 uV
    * - ff
-     - 89.2 dBc
+     - 86.5 dBc
      - 87.0 dBc
-     - 2.2 dB
+     - 0.47 dB
+     - 11.1 uV
+
+Scratch transistor records outside the benches (``sfdr_fine.sp`` with another
+tone and 32 points, on the cell of commit 4d4796b) against the same fits, at
+tones that the fit does not read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, tone
+     - transistors
+     - model
+   * - ss, 6.25 MHz (bin 5 of 32)
+     - 99.3 dBc
+     - 99.5 dBc
+   * - ss, 8.75 MHz (bin 7)
+     - 97.2 dBc
+     - 97.1 dBc
+   * - ss, 13.75 MHz (bin 11)
+     - 94.6 dBc
+     - 94.7 dBc
+   * - ss, 18.75 MHz (bin 15)
+     - 93.5 dBc
+     - 94.7 dBc
+   * - tt, 8.75 MHz (bin 7)
+     - 104.6 dBc
+     - 104.5 dBc
+   * - ff, 8.75 MHz (bin 7)
+     - 89.3 dBc
+     - 89.2 dBc
+
+The error grows above the fit's upper tone, to 1.3 dB at 18.75 MHz and 1.5 dB at
+the row's 19.06 MHz at ss. With the switch's width slipped (2 um for 20 um), the
+same scratch records at ss give 60.7 dBc on transistors and 60.5 dBc on the model
+fitted to them, and the faults check of the CI run gives 60.5 dBc on the
+model's own row.
+
+The seed records and the long spectra below were made with the fit of attempt 12 on
+the core before the clock generator's mend and were not rerun.
 
 The same record at ss with the model's kT/C noise on, over ten seeds, by
 ``python3 model/spectra.py --seeds 10 FIT`` (the last step of ``make seeds``)
