@@ -2,7 +2,9 @@ Recorded runs
 =============
 
 These runs are outside CI or add to what CI prints. Each names the command that
-made it. All are on the schematic, with the kit's models at the named corner.
+made it, with the kit's models at the named corner. The early ones are on the
+schematic; since the core was drawn, every bench of the whole cell simulates its
+extraction beside the clock generator's schematic.
 
 Run times at tt (DR10)
 ----------------------
@@ -346,7 +348,7 @@ scanned by ``python3 -m measure stress``:
    * - the bench: about 2 ps in the windows, the tolerance outside
      - 1.38636 V
      - 42 000
-     - 100 to 400 s (see below)
+     - about 220 s (below)
 
 The worst device is xpre1's nmos in all three, and the worst device of each block
 agrees within 0.1 mV. The run times were taken with other runs on the machine.
@@ -443,6 +445,128 @@ mend and the bench changes:
 The ripple sidebands on the fast-mode tone (psr_tone_db) read 32.4 to 32.7 dB
 over three samples, against 32.5 to 33.3 dB over ten samples before. The longer
 delay from clk to phi1_n did not lower them measurably.
+
+README commands on a fresh clone (DR25)
+---------------------------------------
+
+On a fresh ``git clone`` of commit fe104a0, with no ``build/`` folder:
+
+- ``make sim CORNER=tt MODE=fine`` built the GDS with ``make gds`` and then ran
+  ``sfdr_fine`` at tt: 98.81 dBc, 26.1 uW, exit 0, 5 min 29 s of wall time.
+- ``make psr MODE=fast`` ran ``psr_fast`` over its ten mismatch samples at tt:
+  53.68 to 55.63 dB, exit 0, 2 min 27 s.
+
+Before this, ``make sim`` stopped at once with "there is no file
+build/layout/peptrack_core.gds". ``make test``, the CI's command, is the
+``.ci/run`` below.
+
+Run times a corner and the CI's wall time (DR24)
+------------------------------------------------
+
+CPU time (user and system) of ``signoff sim signoff/peptrack.toml BENCH --corner
+tt -j 1`` on commit fe104a0, three runs at a time on the 8-core machine, with
+the run of each bench's own processes summed. The figure is a corner's, or a
+sample's for the mismatch rows; ``stress`` is one of the two runs that tt gives
+it (its own row and the row at 85 C). The other corners take up to about 20%
+more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs a corner in CI
+     - CPU seconds
+     - what it runs
+   * - ``sfdr_fast``
+     - 1
+     - 1068
+     - four 128-point fast-mode records, one a start state, side by side
+   * - ``model``
+     - 1
+     - 591
+     - the transistor record and the fit's four decks side by side, Icarus
+   * - ``model_own``
+     - 1
+     - 311
+     - the fit's four decks side by side, Icarus
+   * - ``sfdr_fine``
+     - 1
+     - 256
+     - one 128-point fine-mode record
+   * - ``psr_tone``
+     - 3 samples at tt
+     - 235 a sample
+     - one 128-point fast-mode record with ripple
+   * - ``stress``
+     - 1 (and 1 more at ss, 85 C)
+     - 220
+     - four records, fine steps across the edges
+   * - ``track``
+     - 1
+     - 151
+     - power-up, one slow sine period and DC steps, fine mode
+   * - ``feedthrough``
+     - 1
+     - 120
+     - four short records, both modes
+   * - ``psr_fine``
+     - 10 samples at tt
+     - 84 a sample
+     - 36 fine-mode cycles with ripple
+   * - ``psr_fast``
+     - 10 samples at tt
+     - 70 a sample
+     - 36 fast-mode cycles with ripple
+   * - ``sfdr_fast_short``
+     - 1
+     - 59
+     - one 32-point fast-mode record
+   * - ``boost``
+     - 1
+     - 38
+     -
+   * - ``pedestal``
+     - 30 samples at tt
+     - 31 a sample
+     - 12 fine-mode cycles
+   * - ``noc``
+     - 1
+     - 9
+     -
+   * - ``noise``
+     - 1
+     - 5
+     -
+
+Over the three corners and the samples this is about 11 900 CPU seconds, 25
+minutes of 8 cores, with the four fast-mode records alone at about 3 200. The
+``.ci/run`` on a clean clone of commit ec8cb1f (``CI=true``, no HOME, 8 cores)
+took 34 min 35 s of wall time and 246 min of CPU time: the spec check of
+``signoff/peptrack.toml`` 28 min 51 s, its faults 4 min 11 s, and the layout
+build, the unit tests and ``signoff/peptrack_core.toml`` the rest. Both
+configurations ended in SIGNOFF PASS.
+
+What the run does against the CI of commit 906e0ef, whose wall time was 27 to 38
+minutes:
+
+- ``stress`` takes fine steps in windows across the edges only (about 220 CPU
+  seconds a run, against 380 to 400);
+- the transient benches limit the step to 0.5 ns instead of 0.1 ns in their quiet
+  phases (a third fewer time points in fine mode);
+- the start states share their clock-high record with the fast-mode row, four
+  records where there were five, and run side by side;
+- the ripple tone runs on three mismatch samples, where it ran on ten;
+- ``track`` has no fast-mode half (its figures had no row; ``sfdr_fast`` prints
+  the fast-mode gain and held error);
+- each fault reruns the shortest bench that catches it (the faults took 4 min 11 s,
+  against 12 minutes).
+
+Against that the model's fit now runs two sine records, the model's own row has
+its own bench (``model_own``) so that its fault does not rerun the transistor
+record, and three rows are new (``overstress_hot``, ``sfdr_fast_short`` and the
+stretch row ``psr_tone``). The direct cell's share stays above the 15 minutes that
+the CPU budget gives it, which no change found here reaches without fewer corners,
+records or samples, or a looser tolerance. It stands in ``signoff/pending``.
 
 CI run time with the extracted core
 -----------------------------------
