@@ -165,8 +165,8 @@ listed in ``runs.rst`` with their commands.
        plate at 0.35, 0.6 and 0.85 V, with the extracted core, and its
        nonlinear terms from sine records of the whole cell (DR23). With the
        switch's width slipped the model follows the transistors at ss (60.5
-       against 60.7 dBc on a scratch run), so the model's own row catches the
-       slip.
+       dBc in the CI run's faults check, 60.7 dBc on scratch transistor
+       records), so the model's own row catches the slip.
      - Faults ``switch_width_slip`` (on ``sfdr_fast_short``) and
        ``switch_width_slip_model`` (on ``model_sfdr``).
    * - DR18
@@ -216,8 +216,9 @@ listed in ``runs.rst`` with their commands.
      - blocking
      - The nonlinear terms come from 32-point sine records at 3.75 and
        16.25 MHz, which separate the terms that follow the input's slope from
-       those that do not; the linear terms from the settling and level
-       records and the delay from ramps.
+       those that do not; the linear terms come from the settling and level
+       records, and the delay over which drift and feedthrough are taken off
+       from ramps.
      - ``model_agreement`` at every corner in CI; fault
        ``switch_width_slip_model`` caught by ``model_sfdr``.
    * - DR24

@@ -80,19 +80,19 @@ reason. The sampled noise is an estimate from .noise and kT/C, not a transient n
 Every row of the specification is met at every corner, and the fine-mode SFDR stretch row (72 dBc)
 too. The largest device voltage leaves 13.6 mV at ss over the CI corners and the four crossings of
 process and temperature at 1.32 V, after the clock generator's light nodes were loaded and its gap
-after phi1 cut to one stage (`doc/design_notes.rst`). The model's nonlinear terms now come from
-sine records at two other tones, and the model follows the switch's width slip: its own row reads
-60.5 dBc at ss in the faults check, where scratch transistor records read 60.7 dBc (`doc/runs.rst`).
-The held value read at 0.15 of the period instead of 0.45
-gives 70.5 dBc in fast mode at ss, because charge keeps moving from the disabled units' bottom
-plates in hold (`doc/design_notes.rst`). The extracted core puts 13.9 fF of wiring on the switch's
-gate node and 106 fF on the held node, most of it from a Metal4 shield under the bank
-(`doc/runs.rst`). The crossings of the specification's ranges, rerun on the mended cell, miss no
-row; the thinnest margins there are the gate-source spread at ss with bcs passives (97.6 mV against
-100 mV) and fast-mode SFDR at the same crossing (63.2 dBc against 56 dBc), in `doc/runs.rst`. Six planted faults are listed in the configurations, and every one is caught: the
-bootstrap capacitor at half its area, the substrate ties left out, the gap's loads on gate1 left out
-(86.6 ps at ff), M4 at M3's width (1.700 V at ss and 85 C), and the switch's width slip on the
-transistors (49.0 dBc at 65 MHz, ss) and on the model's own row (60.5 dBc at ss).
+after phi1 cut to one stage (`doc/design_notes.rst`). The model's nonlinear terms now come from sine
+records at two other tones, and the model follows the switch's width slip: its own row reads 60.5
+dBc at ss in the faults check, where scratch transistor records read 60.7 dBc (`doc/runs.rst`). The
+held value read at 0.15 of the period instead of 0.45 gives 70.5 dBc in fast mode at ss, because
+charge keeps moving from the disabled units' bottom plates in hold (`doc/design_notes.rst`). The
+extracted core puts 13.9 fF of wiring on the switch's gate node and 106 fF on the held node, most of
+it from a Metal4 shield under the bank (`doc/runs.rst`). The crossings of the specification's
+ranges, rerun on the mended cell, miss no row; the thinnest margins there are the gate-source spread
+at ss with bcs passives (97.6 mV against 100 mV) and fast-mode SFDR at the same crossing (63.2 dBc
+against 56 dBc), in `doc/runs.rst`. Six planted faults are listed in the configurations, and every
+one is caught: the bootstrap capacitor at half its area, the substrate ties left out, the gap's
+loads on gate1 left out (86.6 ps at ff), M4 at M3's width (1.700 V at ss and 85 C), and the switch's
+width slip on the transistors (49.0 dBc at 65 MHz, ss) and on the model's own row (60.5 dBc at ss).
 
 The direct cell's CI is not yet within the 15 minutes that the CPU budget gives it: the `.ci/run`
 above took 34 min 35 s on 8 cores, 29 min of it in the spec check (`doc/runs.rst`). The buffered
@@ -103,7 +103,7 @@ stage) is the specification's later work, and its configuration is not built yet
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice, KLayout, Magic,
 netgen, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest
-and the klayout module (matplotlib for `make plots`). `signoff` judges the design, and only its
+and the klayout module (matplotlib and Pillow for `make plots`). `signoff` judges the design, and only its
 last line SIGNOFF PASS means signed off.
 
 ```
@@ -114,11 +114,11 @@ make spectra                     # long model records at tt, ss and ff (not in C
 make test                        # unit tests, layout, signoff run on every configuration, open items
 ```
 
-`make psr MODE=fast` prints the ripple rejection, and `make noc CORNER=ss` the clock gaps. `sim`, `psr`
-and `noc` build the core's GDS first when it is missing, since every bench simulates the extracted
-core. `make gds` runs the layout script alone. `make seeds` runs the model's agreement record at ss over ten seeds
-of kT/C noise, and `make plots RUN=build/signoff/peptrack` draws the datasheet's curves from a
-signoff run.
+`make psr MODE=fast` prints the ripple rejection, and `make noc CORNER=ss` the clock gaps. `sim`,
+`psr` and `noc` build the core's GDS first when it is missing, since every bench simulates the
+extracted core. `make gds` runs the layout script alone. `make seeds` runs the model's agreement
+record at ss over ten seeds of kT/C noise, and `make plots RUN=build/signoff/peptrack` draws the
+datasheet's curves from a signoff run.
 
 The behavioural model (`model/peptrack.sv`) is real-number SystemVerilog with the top cell's ports.
 `model/fit.py` takes its coefficients at one corner from simulations of the cell with the extracted
