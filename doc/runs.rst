@@ -538,6 +538,13 @@ more.
      - 5
      -
 
+signoff allots one core to each run. ``sfdr_fast``, ``model`` and ``model_own``
+run their decks side by side (four, five and four ngspice runs, each on one
+thread), so they use more than that for part of their run: one after another
+their decks would make them the longest runs of CI (``sfdr_fast`` about
+1 070 s a corner, ``model`` about 590 s, and ``model`` is queued last of the
+specification's rows) and set its tail.
+
 Over the three corners and the samples this is about 11 900 CPU seconds, 25
 minutes of 8 cores, with the four fast-mode records alone at about 3 200. The
 ``.ci/run`` on a clean clone of commit ec8cb1f (``CI=true``, no HOME, 8 cores)
