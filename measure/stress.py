@@ -152,15 +152,19 @@ def voltage(plot, node, file):
     return plot[node]
 
 
+def transients(file):
+    plots = [plot for plot in read(file) if plot.names[0] == "time"]
+    if not plots:
+        raise MeasureError(f"{file}: no transient plot")
+    return plots
+
+
 def scan(found, files):
     if not found:
         raise MeasureError("the netlist holds no MOS devices")
     worst = {}
     for file in files:
-        plots = [plot for plot in read(file) if plot.names[0] == "time"]
-        if not plots:
-            raise MeasureError(f"{file}: no transient plot")
-        for plot in plots:
+        for plot in transients(file):
             for device in found:
                 try:
                     volts = {terminal: voltage(plot, device.nodes[terminal], file) for terminal in "dgs"}
@@ -178,10 +182,7 @@ def window_step(files, node):
     """Largest time step of the records where the step-control envelope is above one half"""
     largest = None
     for file in files:
-        plots = [plot for plot in read(file) if plot.names[0] == "time"]
-        if not plots:
-            raise MeasureError(f"{file}: no transient plot")
-        for plot in plots:
+        for plot in transients(file):
             envelope = voltage(plot, node, file)
             inside = (envelope[:-1] > 0.5) & (envelope[1:] > 0.5)
             if not inside.any():
