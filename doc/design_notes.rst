@@ -255,7 +255,10 @@ The same arithmetic put clk_b, phi1, phi1_n, gate1, gate2 and d1a within 70 mV
 of a rail. Three levers act on it: gate loads on the light nodes that are on
 while the node sits at the rail that it overshoots, stronger holding devices,
 and slower edges where nothing waits for them. Each adds delay, and the gaps
-had 12 ps to spare at ss (388 ps against 400 ps). The delay chain after phi1 was
+had 12 ps to spare at ss (388 ps against 400 ps). Two first tries on the scratch
+deck failed: every device at L 0.2 um with its width kept (1.452 V at ss and 85 C,
+since every holding device was weaker), and stronger holding devices alone
+(1.415 V at ss and -40 C, since their larger overlaps coupled more). The delay chain after phi1 was
 therefore cut from three inverters to one, whose output carries the gap's loads,
 and the sizes were set on a scratch copy of the ``noc`` deck with the two cores'
 switch gates as loads, 1 ps steps and a stress scan of the clock generator, at
@@ -389,6 +392,27 @@ the spline inside a window. A third window around the fire edge met the same
 fault. The forcing waveform is now a sine, with no kink, and the fire edge has
 no window of its own; the comparator lies outside the cell and its edge moves
 the held nodes by millivolts only.
+
+Start states beside the fast-mode record
+----------------------------------------
+
+The start states now run in the ``sfdr_fast`` bench, whose clock-high record is
+the specification's own. Two faults were met on the way:
+
+* The former ``start_states`` deck set the disabled bottom plates to 0.6 V with
+  ``.ic`` in every state, so its clock-high and plates-high states were the same
+  run, and no state started from empty capacitors as ``sfdr_fast`` did. The deck
+  now starts every state from empty plates except plate_low (-0.2 V) and
+  plate_high (0.6 V).
+* Run as a command bench (``benches/starts.py``), the deck's ``.ic`` on
+  ``xp.xbank.b1`` stopped ngspice with ".ic syntax error", because signoff
+  renames probes into the extracted core (``xp.xbank_b1``) only in the decks
+  that it runs itself. The runner renames them where the core it is given is
+  flat.
+
+The first merged deck ran the four states one after another, and in a spec
+check of the working tree its runs took up to 1132 s a corner, the longest of
+the check; ``benches/starts.py`` now runs them side by side.
 
 First track phases of the boost bench at ss
 -------------------------------------------
