@@ -20,7 +20,7 @@ rclk clock_source clk 50
 xclock clk phi1 phi1_n phi2 vdd 0 peptrack_noc
 vspd spd 0 {vdd}
 
-xcore vin top phi1 phi1_n phi2 spd vdd 0 peptrack_core
+xcore vin top phi1 phi1_n phi2 spd 0 vdd 0 peptrack_core
 
 * comparator input device, reset until it fires late in hold
 vcomparator vdd_comparator 0 1.2

@@ -11,8 +11,8 @@ vsn source_n 0 dc 0.6 ac 1
 btemperature temperature 0 v = temper
 
 * the cell's blocks at this level, so that probes reach inside an extracted core
-xp vinp outp phi1 phi1_n phi2 spd vdd 0 peptrack_core
-xn vinn outn phi1 phi1_n phi2 spd vdd 0 peptrack_core
+xp vinp outp phi1 phi1_n phi2 spd 0 vdd 0 peptrack_core
+xn vinn outn phi1 phi1_n phi2 spd 0 vdd 0 peptrack_core
 xclock clk phi1 phi1_n phi2 vdd 0 peptrack_noc
 
 * the boosted nodes have no DC path in track

@@ -11,8 +11,8 @@ vsn source_n 0 sin(0.6 -0.25 {tone})
 .include benches/fixture.spice
 
 * the cell's blocks at this level, so that probes reach inside an extracted core
-xp vinp outp phi1 phi1_n phi2 spd vdd 0 peptrack_core
-xn vinn outn phi1 phi1_n phi2 spd vdd 0 peptrack_core
+xp vinp outp phi1 phi1_n phi2 spd 0 vdd 0 peptrack_core
+xn vinn outn phi1 phi1_n phi2 spd 0 vdd 0 peptrack_core
 xclock clk phi1 phi1_n phi2 vdd 0 peptrack_noc
 
 * disabled bottom plates at the start: empty as in every other bench, but set in two states

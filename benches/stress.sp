@@ -12,8 +12,8 @@ vsn source_n 0 {0.35+0.55*(1-sine)}
 .include benches/fixture.spice
 
 * the cell's blocks at this level, so that probes reach inside an extracted core
-xp vinp outp phi1 phi1_n phi2 spd vdd 0 peptrack_core
-xn vinn outn phi1 phi1_n phi2 spd vdd 0 peptrack_core
+xp vinp outp phi1 phi1_n phi2 spd 0 vdd 0 peptrack_core
+xn vinn outn phi1 phi1_n phi2 spd 0 vdd 0 peptrack_core
 xclock clk phi1 phi1_n phi2 vdd 0 peptrack_noc
 
 * step control: a large charge that swings at the forcer's period holds the time step near

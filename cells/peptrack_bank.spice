@@ -1,4 +1,4 @@
-.subckt peptrack_bank top spd vdd vss
+.subckt peptrack_bank top spd ref vdd vss
 * four 250 fF units
 xc0 top b0 cap_cmim w=12.9u l=12.9u
 xc1 top b1 cap_cmim w=12.9u l=12.9u
@@ -7,10 +7,11 @@ xc3 top b3 cap_cmim w=12.9u l=12.9u
 
 * bottom switches, about 150 ohm, 40 ps with a unit
 * unit 0 always on, same series resistance as the others
-xs0 b0 vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xs1 b1 spd_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xs2 b2 spd_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xs3 b3 spd_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* ref is vss in the direct cell and the amplifier's input node in the buffered cell
+xs0 b0 vdd ref vss sg13_lv_nmos w=8u l=0.13u ng=2
+xs1 b1 spd_n ref vss sg13_lv_nmos w=8u l=0.13u ng=2
+xs2 b2 spd_n ref vss sg13_lv_nmos w=8u l=0.13u ng=2
+xs3 b3 spd_n ref vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * fast mode: bottom plate tied to the top plate
 * static, carries only the plate parasitic's charge

@@ -100,9 +100,9 @@ def draw_bank(layout, cell, x, y):
         qpad(q, 'Metal3', u, v, 0.40)
 
     # Metal3 lines of both rows and their Metal2 connectors
-    LINE = {'spd_n': 6.2, 'spd': 7.0, 'vdd': 7.8, 'vss': 8.6}
+    LINE = {'spd_n': 6.2, 'spd': 7.0, 'vdd': 7.8, 'vss': 8.6, 'ref': 9.4}
     LW = 0.4
-    CONN = {'spd': 14.4, 'spd_n': 15.0, 'vdd': 15.6, 'vss': 16.2}
+    CONN = {'spd': 14.4, 'spd_n': 15.0, 'vdd': 15.6, 'vss': 16.2, 'ref': 16.8}
     CW = 0.36
 
     # quadrant places, in local um
@@ -111,6 +111,7 @@ def draw_bank(layout, cell, x, y):
     NU, PU, TU, DV = 1.0, 2.43, 3.72, 1.0
     SU = 5.2
     PTU = 6.97
+    RU = 6.6
     BV = DV + 0.5
 
     plates = {}
@@ -148,12 +149,17 @@ def draw_bank(layout, cell, x, y):
         qpad(q, 'Metal5', cm, bsv, 0.70)
         plates[q] = (cm, bsv)
 
-        # vss and the ptap row
+        # switch sources to the ref line, clear of the ptap row
         for c in (cl, cr):
             qbox(q, 'Metal1', c - 0.08, 0.40, c + 0.08, DV)
+        qbox(q, 'Metal1', cl - 0.08, 0.40, RU + 0.155, 0.80)
+        qv12(q, RU, 0.60)
+        qbox(q, 'Metal2', RU - 0.155, 0.60, RU + 0.155, LINE['ref'])
+        qv23(q, RU, LINE['ref'])
+
+        # vss and the ptap row
         qtap(q, 'p', PTU, DV, 0.78, sw_w)
-        qbox(q, 'Metal1', cl - 0.08, 0.40, PTU + 0.64, 0.80)
-        qbox(q, 'Metal1', PTU + 0.14, 0.40, PTU + 0.64, LINE['vss'] + 0.2)
+        qbox(q, 'Metal1', PTU + 0.14, DV, PTU + 0.64, LINE['vss'] + 0.2)
         qpad(q, 'Metal1', PTU + 0.39, LINE['vss'], 0.40)
         qvia(q, 'Via1', PTU + 0.39, LINE['vss'])
         qv23(q, PTU + 0.39, LINE['vss'])
@@ -219,11 +225,13 @@ def draw_bank(layout, cell, x, y):
     # lines and connectors
     for sy in (-1, 1):
         for net, v in LINE.items():
-            box('Metal3', -16.6, sy * (v - LW / 2), 16.6, sy * (v + LW / 2))
+            # ref's connector sits outside the other lines' span
+            left = -HALF if net == 'ref' else -16.6
+            box('Metal3', left, sy * (v - LW / 2), 16.6, sy * (v + LW / 2))
     for net, u in CONN.items():
         # spd_n stops at the inverter, only the ports reach the edge
         bot = -13.0 if net == 'spd_n' else -HALF
-        box('Metal2', -u - CW / 2, bot, -u + CW / 2, LINE['vss'] + LW / 2)
+        box('Metal2', -u - CW / 2, bot, -u + CW / 2, LINE[net if net == 'ref' else 'vss'] + LW / 2)
         for sy in (-1, 1):
             box('Via2', -u - 0.095, sy * LINE[net] - 0.095,
                 -u + 0.095, sy * LINE[net] + 0.095)
@@ -279,7 +287,7 @@ def draw_bank(layout, cell, x, y):
     for q, (u, v) in plates.items():
         sx, sy = QS[q]
         ports[f'b{q}'] = [term('Metal5', sx * u - 0.35, sy * v - 0.35, sx * u + 0.35, sy * v + 0.35)]
-    for net in ('spd', 'vdd', 'vss'):
+    for net in ('spd', 'vdd', 'vss', 'ref'):
         u = CONN[net]
         ports[net] = [term('Metal2', -u - CW / 2, -HALF, -u + CW / 2,
                            -HALF + 0.5)]
@@ -595,7 +603,7 @@ def draw_core(layout, cell):
     for name in ("phi1", "phi2", "phi1_n", "vin", "vdd", "vss"):
         _, x1, y1, x2, y2 = terminal(driver, name)
         rect(METAL3, x1, edge, x2, y1 + 0.5)
-    for name in ("spd", "vdd", "vss"):
+    for name in ("spd", "vdd", "vss", "ref"):
         _, x1, y1, x2, y2 = terminal(bank, name)
         rect(METAL2, x1, edge, x2, y1 + 0.5)
 
@@ -617,6 +625,7 @@ def draw_core(layout, cell):
     # port labels on the edge stubs
     labels = {name: terminal(driver, name) for name in ("phi1", "phi2", "phi1_n", "vin", "vdd", "vss")}
     labels["spd"] = terminal(bank, "spd")
+    labels["ref"] = terminal(bank, "ref")
     for name, (layer, x1, y1, x2, y2) in labels.items():
         label(layout, cell, name, layer, (x1 + x2) / 2, edge + 0.25)
     label(layout, cell, "top", METAL3, 39.5, middle)

@@ -6,8 +6,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import starts  # noqa: E402
 
-FLAT = ".subckt peptrack_core vin top phi1 phi1_n phi2 spd vdd vss\nX0 xbank_b1 xbank_spd_n vss vss sg13_lv_nmos w=4u\n.ends\n"
-HIERARCHICAL = ".subckt peptrack_core vin top phi1 phi1_n phi2 spd vdd vss\nxbank top spd vdd vss peptrack_bank\n.ends\n"
+FLAT = ".subckt peptrack_core vin top phi1 phi1_n phi2 spd ref vdd vss\nX0 xbank_b1 xbank_spd_n vss vss sg13_lv_nmos w=4u\n.ends\n"
+HIERARCHICAL = ".subckt peptrack_core vin top phi1 phi1_n phi2 spd ref vdd vss\nxbank top spd ref vdd vss peptrack_bank\n.ends\n"
 
 
 def netlist(tmp_path, text):
