@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := build/layout
 
-.PHONY: sim psr noc unit signoff pending test gds layout plots model spectra seeds clean
+.PHONY: sim psr noc fa unit signoff pending test gds layout plots model spectra seeds clean
 
 # the benches simulate the drawn core, which signoff extracts from the GDS
 sim: $(LAYOUT)/peptrack_core.gds
@@ -16,6 +16,10 @@ psr: $(LAYOUT)/peptrack_core.gds
 
 noc: $(LAYOUT)/peptrack_core.gds
 	signoff sim signoff/peptrack.toml noc --corner $(CORNER)
+
+BENCH ?= track
+fa: $(LAYOUT)/peptrack_core.gds
+	signoff sim signoff/peptrack_fa.toml $(BENCH) --corner $(CORNER) --out build/signoff/fa_$(BENCH)_$(CORNER)
 
 $(LAYOUT)/peptrack_core.gds: layout/peptrack_core.py
 	$(MAKE) gds

@@ -750,3 +750,141 @@ Model bugs met while it was built
   (positive dB), where the datasheet's plot reads dBc (negative), so the plot
   came out blank. ``model/compare.py`` now writes dBc, and the datasheet's
   plot is drawn from the CI run of 906e0ef, which used the corrected writer.
+
+Buffered cell
+-------------
+
+The entries below were met while the buffered cell (peptrack_fa) was brought
+up. Unless stated otherwise, figures are from ``signoff sim
+signoff/peptrack_fa.toml BENCH --corner C --schematic`` or from a 600 ns
+transient of the whole cell in fast mode with a full-scale 71.25 MHz tone,
+both on the schematic of the core.
+
+Common mode collapsing in fast mode
+-----------------------------------
+
+The first bias block had 4 um channels in its constant-gm core and output
+mirrors, about 2.7 pF on the pmos gate node in fast mode. It took about 500 ns
+to reach its current, and until then the amplifier could not hold the output
+common mode. The outputs fell to 0.05 V in fast mode at tt, and the resets,
+which then returned to vcmo, pulled the ladder's vcmo and vcmx down to 0.1 V
+and 0.05 V, so the common-mode loop's own reference followed. The core and the
+mirrors now have 1 um channels at the same ratios, and the bias current settles
+within about 100 ns at tt.
+
+Resets pulling the common-mode reference
+----------------------------------------
+
+With the bias mended, vcmo settled 65 mV above its tap and vcmx 36 mV above
+its tap in fast mode at tt. In track the CMFB holds the outputs about 20 to
+30 mV from vcmo while the resets (340 ohm) tie them to it, so a DC current
+flowed into the ladder (about 5 kohm at vcmo), which raised the CMFB's
+reference and, through the ladder, vcmx. The resets now return to vcmr, a node
+of their own with 0.3 pF, fed from vcmo through 20 kohm, so their current no
+longer moves the reference. vcmo and vcmx then stay within 7 mV of their taps.
+
+First-stage short open at ss
+----------------------------
+
+The amplifier's first-stage short (a 4 um nmos on phi1 beside an 8 um pmos on
+phi1_n) sits at the second stage's gate voltage, about 0.6 V. At ss, 1.08 V and
+-40 C neither device conducts there, the second stage drove the outputs against
+the resets through track, and the fast-mode reset error read 87.6 mV with
+settling_fast at 1.74%. A 40 um pmos did not change it. The short is now one
+nmos whose gate is the p side's reset gate node, which sits near vcmr + 0.8 vdd
+in track. settling_fast at ss then read 0.058% and the reset error 15.6 mV.
+With the reset's full boost the short's gate-drain voltage reaches 1.39 to
+1.41 V at tt and 1.32 V, where the first stage's nodes dip to 0.5 V. A reset
+capacitor cut from 14 um to 10 um square (about 0.8 vdd of boost) kept the short
+below 1.33 V, but settling_fast at ss rose to 0.25% and the reset error to
+94 mV, so the full boost stays and the short's stress is an open item.
+
+Flips before the bias is up
+---------------------------
+
+``stress`` at tt and 1.32 V found 1.77 V across the bank's unit switches in
+the first cycles after the 1 ns supply ramp. Until the amplifier is biased its
+outputs sit far below vcmo, so a flip of a top plate at 0.93 V onto them took x
+to -0.45 V, with the unit switches' gates at vdd. Two steps mended it. The
+decoupling of vcmx and vcmo was cut from 3.75 pF to 0.5 pF, so that the taps
+follow the supply ramp within a few nanoseconds, and a ready signal from the
+bias block holds the clock generator in track until the amplifier's output
+stage is biased (about 90 ns at tt and 120 ns at ss): a pmos from the core's
+gate node charges a capacitor once the core conducts. The kick node of the
+start-up circuit now has a capacitor to vdd, because on the 1 ns ramp it was
+pulled 0.26 V below ground and gave its pull-up 1.58 V.
+
+Held error against the sampling instant
+---------------------------------------
+
+Read against phi1e's falling edge, the fine-mode held error at tt was 10.96 mV
+and grew with the input's slope, not with its level. A fit of the held values to
+the input at shifted instants put the sampling instant 180 ps before phi1e
+falls, which is the lag of the top plate behind the input through the core
+switch, the bank's unit switches (now returning to x near vdd/4 with less gate
+drive) and the bottom switch. Against the clock's falling edge, as for the
+direct cell, the held error is 6.65 mV; the aperture is 105 ps before that
+edge. The function rows read the held error against clk, the cell's sampling
+edge.
+
+Once the clock generator's phi1e path was upsized for a longer hold, the
+aperture grew to 130 ps at tt, 245 ps at ss and 105 ps at ff before clk falls,
+and ``track`` read 7.84, 14.66 and 6.22 mV. A fit of the held values to the
+input at shifted instants left 0.1 to 0.2 mV, so the error was timing alone.
+Three delays of the whole generator behind clk were tried. A stack of three
+pmos lined the instant up (0.75 to 1.55 mV), but its floating nodes reached
+1.56 to 1.72 V at 1.32 V and its delay moved with vdd, taking the ripple
+sidebands on the fast-mode tone from 38.5 to 32.9 dB. A poly resistor with a
+cap_cmim lined it up as well (1.0 to 1.4 mV) with little vdd dependence, but it
+moved the fast-mode hold 250 ps later at ss, where fast-mode settling then read
+0.81%, and a smaller rc (48 ps at tt) left 9.67 mV at ss with 0.20% settling.
+The function rows are in fine mode, whose hold has time to spare, so the rc now
+delays the generator in fine mode only, and in fast mode an nmos on spd passes
+clk around it.
+
+Amplifier noise in fine mode
+----------------------------
+
+``noise`` at 85 C gave 432, 411 and 458 uV at tt, ss and ff for the first
+amplifier, against 180 uV, almost all of it the amplifier's hold-phase noise
+(about 16 nV per root hertz at the output, flat to about 400 MHz). The largest
+parts were the first stage's pmos loads, its input pair and the sinks driven by
+the CMFB. The fine-mode power at tt was already 791.5 uW of the 800 uW limit,
+so the amplifier could not take more current. Four changes were tried, each with
+``noise``, ``settling`` and, for the last, ``loop``:
+
+- A switched Miller capacitor from the first stage's output to the output (0.73
+  pF, with the path through the cascodes removed) gave 317 uV at tt, but 1.12%
+  fine-mode settling at ss, because its switch sits near 0.5 V and barely
+  conducts at 1.08 V and -40 C.
+- The same with the fine-mode current moved from the loads to the input pair and
+  a switched 0.6 pF load on each output gave 284 uV, but 0.14% settling and 9.6%
+  overshoot at tt, because the slewing side's cascode cut off.
+- Loads degenerated by 880 ohm gave 383 uV, but 0.145% settling and a 78 mV
+  reset error at ss, where the loads ran out of headroom.
+- The fine-mode compensation split between the fold nodes and the loads' nodes,
+  shorter nmos cascodes (36 um by 0.35 um) and a longer input pair (36 um by
+  0.3 um) gave 404, 382 and 429 uV, and kept every other row as before. This is
+  the amplifier as it stands.
+
+With the loop's bandwidth cut, about 170 uV comes from the output stage and the
+pipeline load alone, above the 150 uV that the 100 uV of kT/C leaves for the
+amplifier, and more compensation is not available because fine-mode slewing at
+ss already takes most of the hold (0.43 pF gives 0.011% there, 0.48 pF about
+0.05%). The row stays open.
+
+Fast-mode settling at ss
+------------------------
+
+With the first-stage short working, ``settling`` at ss gave between 0.01% and
+0.25% in fast mode, moving with every change to the clock generator's timing or
+the amplifier, and with the extracted core it also misses at tt. The output slews for about 1.4 ns after the flip switch closes and
+still rings at the end of the hold (4% overshoot at ss), so the figure depends on
+where the ring is at the clock's rising edge. Starting the hold 156 ps earlier
+at ss (the clock generator's phi1 and phi2 paths upsized) did not remove the
+ringing. The Miller zero's resistor (about 1 kohm) left the zero well above the
+second pole. On the schematic, with the resistor at 3.5, 5, 6 and 7 um of rppd
+(about 1.0 to 2.0 kohm), fast-mode settling read 0.009, 0.026, 0.065 and
+0.058% at tt and 0.198, 0.150, 0.044 and 0.064% at ss, and with 5, 6 and 7 um
+0.012, 0.062 and 0.179% at ff, where 7 um gave a doublet and 5.1% overshoot. The resistor is now 6 um (about 1.6 kohm), with 0.35, 0.10 and 2.7%
+overshoot.

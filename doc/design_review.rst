@@ -236,3 +236,102 @@ listed in ``runs.rst`` with their commands.
      - minor
      - ``sim``, ``psr`` and ``noc`` build the GDS first.
      - Both README commands on a fresh clone, recorded in ``runs.rst``.
+   * - DR26
+     - The loop margins would be read at a static hold state, where the
+       flip switch's boosted gate has no DC path and the switch is nearly
+       off.
+     - blocking
+     - The margins come from transients after real track phases, with the
+       clock stopped in hold and Middlebrook's voltage and current
+       injections as tones around the crossover, in both modes.
+     - ``loop`` (``benches/fa/loop.py``) at every corner, with
+       ``overshoot`` from ``settling`` beside it.
+   * - DR27
+     - Fast-mode settling missed 0.1% on the draft's count of the
+       parasitic capacitance on x.
+     - blocking
+     - Cx counted from the kit, the hold budgeted from the buffered cell's
+       own gaps, and a fast-mode crossover near 600 MHz at tt.
+     - ``settling_fast`` at every corner.
+   * - DR28
+     - With vcmo at vdd/2 the flip driver's input would reach 0.91 V at
+       1.32 V.
+     - blocking
+     - vcmo is 20/44 of vdd from the ladder, and the stress bench drives
+       out to 0.93 V.
+     - ``overstress`` at every corner at 1.32 V.
+   * - DR29
+     - The start-up rows could not tell a working cell from a broken one.
+     - blocking
+     - The output common mode is read at the end of each hold, and the bias
+       block's reference run starts from initial conditions at its working
+       point.
+     - ``startup`` and ``bias_startup`` at every corner; fault
+       ``bias_no_startup`` caught by ``bias_startup``.
+   * - DR30
+     - The draft's CPU count for the buffered cell did not fit CI.
+     - risk
+     - Shared records, windows around the edges, mismatch samples only
+       where a row needs them, the fault on the shortest bench.
+     - Each bench's CPU time a corner in ``runs.rst``, and the CI's CPU
+       time.
+   * - DR31
+     - The core's bootstrap driver takes 2.2 to 2.6 ns at ss, most of the
+       fast-mode hold, so the flip switch cannot reuse it as it is.
+     - blocking
+     - The flip switch has its own driver (peptrack_flip) with M7 six times
+       the core's; the core keeps its sizes.
+     - ``flip_turn_on`` at every corner from ``settling``.
+   * - DR32
+     - Supply ripple moves the sampling instant through the gate delays
+       from clk.
+     - stretch
+     - phi1e comes from clk through two gates (a nand and its driver). In
+       fine mode the generator runs behind a poly rc, whose delay moves little
+       with vdd, so that the sampling instant lines up with clk.
+     - ``psr_tone`` at tt, a stretch row.
+   * - DR33
+     - CI would not finish within 120 minutes on a 2-core machine.
+     - risk
+     - About 90 core-minutes for the buffered cell, by the levers of DR30.
+     - The CI's user and system time on a clean clone, in ``runs.rst``.
+   * - DR34
+     - A faster flip driver would pull CB's bottom plate below ground and
+       overstress M6.
+     - blocking
+     - phi2_n falls first and lifts the gate node to vdd less a threshold
+       through M4 (M11 on phi2_n) before M7 conducts, so M7 draws little
+       from CB. The plate stays above -0.01 V at ff and 1.32 V in the
+       driver's unit bench (``benches/fa/flip.sp``).
+     - ``overstress`` at every corner, with the flip drivers' devices in
+       the scan.
+   * - DR35
+     - The draft's second-stage gm did not give the stated second pole.
+     - blocking
+     - About 7 mS of second-stage gm in fast mode, with the fast-mode power
+       budget of 3.0 mW.
+     - ``loop_margin`` and ``settling_fast`` at every corner,
+       ``power_fast`` at tt.
+   * - DR36
+     - In track the amplifier runs open loop against the output resets.
+     - risk
+     - The first stage's outputs are shorted in track. The short's gate is
+       the p side's reset gate node, because no plain switch conducts at
+       the short's 0.6 V at ss, and the resets return to their own node
+       vcmr so that the CMFB's offset current does not move vcmo.
+     - ``reset_error`` at every corner from ``settling``.
+   * - DR37
+     - The hold budget reused the direct cell's phi2 timing.
+     - minor
+     - phi2_n falls before phi2 rises, and the gaps are read with the flip
+       and reset drivers on the phases.
+     - ``gap_fall``, ``gap_rise`` and ``phi1e_lead`` from ``noc`` at every
+       corner.
+   * - DR38
+     - Separate records for every row would exceed the buffered cell's CPU
+       share.
+     - risk
+     - The track bench's fine-mode record gives function, sfdr_fine and
+       power_fine, and the startup bench's fast-mode record gives startup,
+       sfdr_fast and power_fast.
+     - The CI's CPU time on a clean clone, in ``runs.rst``.

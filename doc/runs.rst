@@ -884,3 +884,88 @@ mismatch samples, were not rerun. Without mismatch they gave a pedestal of
 The longer path from clk to phi1_n is the likely cause of the lower tone
 figure, which was not traced further. The crossings in
 ``signoff/crossings/peptrack_crossings.toml`` were not rerun either.
+
+Buffered cell: run times a corner (DR30, DR33)
+----------------------------------------------
+
+CPU time (user and system, from ``/usr/bin/time``) of ``signoff sim
+signoff/peptrack_fa.toml BENCH --corner C -j 1`` on the working tree of
+2026-12-25 before its first landing, with the drawn core extracted, eight runs
+at a time on the 8-core machine (the mismatch rows with ``-j 2`` and ``-j 4``).
+These runs also made the buffered cell's figures in the README. ``loop`` starts its four decks side by side;
+the others run one ngspice thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - CPU seconds at tt, ss, ff
+     - what it runs
+   * - ``track``
+     - 1 a corner
+     - 370, 385, 331
+     - power-up and 140 fine-mode cycles of the full-scale 19.0625 MHz tone
+   * - ``startup``
+     - 1 a corner
+     - 362, 373, 346
+     - 1.5 us from power-up in each mode, the fast one with the 71.25 MHz tone
+   * - ``loop``
+     - 1 a corner
+     - 236, 226, 234
+     - four decks: voltage and current injection in each mode
+   * - ``stress``
+     - 1 a corner, at 1.32 V
+     - 173, 168, 169
+     - three records with fine steps across the edges after 200 ns
+   * - ``settling``
+     - 1 a corner
+     - 58, 53, 60
+     - 32 fast-mode and 16 fine-mode samples, each ending in a long hold
+   * - ``flip``
+     - 1 a corner, at 1.32 V
+     - 11, 11, 11
+     - the flip and reset drivers on the clock generator, 10 fast cycles
+   * - ``noc``
+     - 1 a corner
+     - 6, 6, 6
+     -
+   * - ``noise``
+     - 1 a corner, at 85 C
+     - 5, 5, 5
+     - operating point, .ac and .noise
+   * - ``bias_startup``
+     - 1 a corner, and once more for the fault
+     - 2, 2, 2
+     - the bias block alone, 20 us
+   * - ``offset``
+     - 20 samples at tt
+     - 42 a sample
+     - 41 fast-mode cycles at zero input
+   * - ``psr_fine``
+     - 3 samples at tt
+     - 68 a sample
+     - 48 fine-mode cycles with ripple
+   * - ``psr_fast``
+     - 3 samples at tt
+     - 81 a sample
+     - 68 fast-mode cycles with ripple
+   * - ``psr_tone``
+     - 1 at tt
+     - 68
+     - 65 fast-mode cycles of the 65 MHz tone with ripple
+
+Over the three corners and the samples this is about 4 980 CPU seconds, 83
+core-minutes, with the fault's extra ``bias_startup`` run.
+
+``reltol=1e-4`` in the buffered cell's fixture moved the settling figures by
+under 0.002% of full scale against ``1e-5`` (``settling`` at tt on the
+schematic: 0.0024 against 0.0006% in fast mode, 0.0011 against 0.0012% in fine
+mode) and took 55 instead of 87 CPU seconds. The whole configuration with its
+fault, ``signoff run signoff/peptrack_fa.toml`` on an earlier state of the
+tree (before the Miller zero's resistor and the fine-mode delay changed), took 5 800 CPU seconds (96.7
+core-minutes) and 13 min 51 s of wall time. ``signoff run
+signoff/peptrack.toml`` on that tree, after the core gained port ref, took
+7 306 CPU seconds (121.8 core-minutes) and 21 min 2 s, and ended in SIGNOFF
+PASS with its rows where they were: held error 4.08 mV at tt (4.10 before),
+fast-mode SFDR 65.39 dBc at ss (65.8), overstress 1.3864 V at ss (1.386).

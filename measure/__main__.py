@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import clocked, spectrum, stress
+from . import buffered, clocked, loop, spectrum, stress
 from .raw import MeasureError, read
 
 
@@ -87,6 +87,48 @@ def run_psr(args):
         figure("psr_tone_db", spectrum.psr_tone_db(held, args.tone_bin, args.fs, args.ripple, args.ripple_freq))
 
 
+def records(args):
+    if len(args.names) != len(args.raws):
+        raise MeasureError(f"{len(args.raws)} records need as many names, not {len(args.names)}")
+    return [(name, read(Path(args.dir) / raw)[0]) for name, raw in zip(args.names, args.raws)]
+
+
+def run_cm(args):
+    found = []
+    for name, plot in records(args):
+        target = args.share * float(plot["vdd"][-1])
+        found.append(buffered.common_mode_settle(plot, args.start, target, args.tolerance, args.clock, args.outputs))
+        figure(f"cm_settle_{name}_ns", 1e9 * found[-1])
+    figure("cm_settle_ns", 1e9 * max(found))
+
+
+def run_settling(args):
+    overshoots, resets = [], []
+    named = records(args)
+    if len(args.skip) not in (1, len(named)):
+        raise MeasureError(f"--skip takes one count or one a record, not {len(args.skip)} for {len(named)} records")
+    for index, (name, plot) in enumerate(named):
+        skip = args.skip[index if len(args.skip) > 1 else 0]
+        final_time = float(plot.scale[-1])
+        error, overshoot, final = buffered.settling(plot, final_time, args.clock, args.outputs)
+        figure(f"settling_{name}_pct", 100 * abs(error) / args.full_scale)
+        figure(f"settling_{name}_mv", 1e3 * error)
+        figure(f"overshoot_{name}_pct", 100 * overshoot)
+        overshoots.append(overshoot)
+        resets.append(buffered.reset_error(plot, skip, args.reference, args.clock, args.outputs))
+        figure(f"reset_error_{name}_mv", 1e3 * resets[-1])
+        if name == args.turn_on:
+            slowest = max(buffered.turn_on(plot, skip, args.phase, gate, output, args.clock)
+                          for gate, output in zip(args.gates, args.outputs))
+            figure("flip_turn_on_ns", 1e9 * slowest)
+    figure("overshoot_pct", 100 * max(overshoots))
+    figure("reset_error_mv", 1e3 * max(resets))
+
+
+def run_offset(args):
+    figure("offset_mv", 1e3 * clocked.pedestal(cycles(args)))
+
+
 def run_stress(args):
     found, unexpanded = stress.devices(Path(args.dir) / args.netlist)
     ranking = stress.scan(found, [Path(args.dir) / name for name in args.raws])
@@ -109,6 +151,15 @@ def run_stress(args):
         print(f"  {describe(worst)}")
     if unexpanded:
         print(f"kit subcircuits not expanded: {' '.join(sorted(unexpanded))}")
+
+
+def run_loop(args):
+    voltage, current = (read(Path(args.dir) / name)[0] for name in (args.voltage_raw, args.current_raw))
+    found = loop.measure(voltage, current, args.vx, args.vy, args.ix, args.iy, args.tones, args.start, args.base,
+                         args.cycles, args.combine)
+    name = f"{args.name}_" if args.name else ""
+    figure(f"{name}phase_margin_deg", found.phase_margin_deg)
+    figure(f"{name}crossover_hz", found.crossover_hz)
 
 
 def parser():
@@ -155,6 +206,28 @@ def parser():
     psr.add_argument("--ripple-freq", type=float, default=10e6, help="ripple frequency in Hz")
     psr.add_argument("--tone-bin", type=int, help="bin of a full-scale input tone")
     psr.set_defaults(run=run_psr)
+    commands.add_parser("offset", parents=[sampled], help="mean differential output at zero input").set_defaults(run=run_offset)
+    several = argparse.ArgumentParser(add_help=False, parents=[common])
+    several.add_argument("raws", nargs="+", metavar="RAW", help="records of the buffered cell")
+    several.add_argument("--names", nargs="+", required=True, help="a name for each record, used in the figures")
+    several.add_argument("--clock", default="clk")
+    several.add_argument("--outputs", nargs=2, default=("outp", "outn"), metavar=("P", "N"))
+    cm = commands.add_parser("cm", parents=[several], help="start-up time of the output common mode read at the end of each hold")
+    cm.add_argument("--start", type=float, default=1e-9, help="time in s from which the start-up counts")
+    cm.add_argument("--share", type=float, default=0.455, help="target as a share of the supply vector vdd")
+    cm.add_argument("--tolerance", type=float, default=0.02, help="band around the target in V")
+    cm.set_defaults(run=run_cm)
+    settle = commands.add_parser("settling", parents=[several],
+                                 help="settling error, overshoot, reset error and the flip switch's turn-on")
+    settle.add_argument("--full-scale", type=float, default=1.0, help="differential full scale in V")
+    settle.add_argument("--skip", type=int, nargs="+", default=[8],
+                        help="falling clock edges left out of the reset and turn-on figures, one for all records or one a record")
+    settle.add_argument("--reference", default="xdut.vcmo", help="node that the outputs are reset to")
+    settle.add_argument("--turn-on", default="fast", metavar="NAME", help="record whose flip switch turn-on is printed")
+    settle.add_argument("--phase", default="xdut.phi2", help="phase that turns the flip switches on")
+    settle.add_argument("--gates", nargs=2, default=("xdut.xflipp.gate", "xdut.xflipn.gate"), metavar=("P", "N"),
+                        help="gates of the flip switches, whose sources are the outputs")
+    settle.set_defaults(run=run_settling)
     scan = commands.add_parser("stress", parents=[common], help="largest |VGS|, |VGD| or |VDS| of any MOS device")
     scan.add_argument("--cell", nargs="+", default=[], metavar="INSTANCE",
                       help="top-level instances that make up the cell (default: every device counts)")
@@ -165,6 +238,28 @@ def parser():
     scan.add_argument("netlist")
     scan.add_argument("raws", nargs="+")
     scan.set_defaults(run=run_stress)
+    middlebrook = commands.add_parser("loop", parents=[common],
+                                      help="phase margin and crossover from voltage and current injections")
+    middlebrook.add_argument("voltage_raw", help="transient with the series voltage injection")
+    middlebrook.add_argument("current_raw", help="transient with the current injection")
+    middlebrook.add_argument("--vx", nargs="+", required=True, metavar="NODE",
+                             help="node on the loop's input side of the voltage source, or a pair")
+    middlebrook.add_argument("--vy", nargs="+", required=True, metavar="NODE",
+                             help="node on the driven side of the voltage source, or a pair")
+    middlebrook.add_argument("--ix", nargs="+", required=True, metavar="CURRENT",
+                             help="current from the break node into the loop's input side, or a pair")
+    middlebrook.add_argument("--iy", nargs="+", required=True, metavar="CURRENT",
+                             help="current from the driven side into the break node, or a pair")
+    middlebrook.add_argument("--combine", choices=("difference", "sum"), default="difference",
+                             help="how a pair is combined: difference for a differential loop, sum for common mode")
+    middlebrook.add_argument("--tones", nargs="+", type=float, required=True, metavar="HZ")
+    middlebrook.add_argument("--base", type=float, required=True,
+                             help="frequency in Hz of which every tone is a whole multiple")
+    middlebrook.add_argument("--cycles", type=int, default=1, help="periods of --base in the window")
+    middlebrook.add_argument("--start", type=float, required=True, help="window start in s")
+    middlebrook.add_argument("--name", default="loop",
+                             help="figure names NAME_phase_margin_deg and NAME_crossover_hz (bare names if empty)")
+    middlebrook.set_defaults(run=run_loop)
     return main
 
 
