@@ -228,9 +228,9 @@ listed in ``runs.rst`` with their commands.
        limit in the quiet phases, the start states run side by side with
        the fast-mode record, the model's decks side by side, the ripple tone
        on three samples, and each fault on the shortest bench that catches
-       it. The direct cell still takes longer than its 15 minutes.
-     - The CI wall time and each bench's run time in ``runs.rst``; the open
-       item ``ci_time`` in ``signoff/pending``.
+       it. The direct cell's two configurations took 14 min 10 s in the
+       ``.ci/run`` of commit aad9d00.
+     - The CI wall time and each bench's run time in ``runs.rst``.
    * - DR25
      - ``make sim`` stops on a fresh clone, with no GDS.
      - minor

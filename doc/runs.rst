@@ -969,3 +969,13 @@ signoff/peptrack.toml`` on that tree, after the core gained port ref, took
 7 306 CPU seconds (121.8 core-minutes) and 21 min 2 s, and ended in SIGNOFF
 PASS with its rows where they were: held error 4.08 mV at tt (4.10 before),
 fast-mode SFDR 65.39 dBc at ss (65.8), overstress 1.3864 V at ss (1.386).
+
+The ``.ci/run`` on a clean clone of commit aad9d00 (``CI=true``, empty HOME,
+8 cores, ``../shared`` beside it) took 26 min 29 s of wall time and 11 010 CPU
+seconds (10 958 user and 53 system, from ``/usr/bin/time``), 183.5
+core-minutes, within the 220 that a 2-core machine allows in 120 minutes. The
+spec check of ``signoff/peptrack.toml`` took 708 s and its faults 125 s (SIGNOFF
+PASS), ``signoff/peptrack_core.toml`` 17 s (SIGNOFF PASS), and the spec check of
+``signoff/peptrack_fa.toml`` 702 s and its fault 2 s (SIGNOFF OPEN, every
+failed row on the pending list). Its figures of the buffered cell equal those of
+the runs above that the README gives.

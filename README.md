@@ -104,8 +104,10 @@ one is caught: the bootstrap capacitor at half its area, the substrate ties left
 loads on gate1 left out (86.6 ps at ff), M4 at M3's width (1.700 V at ss and 85 C), and the switch's
 width slip on the transistors (49.0 dBc at 65 MHz, ss) and on the model's own row (60.5 dBc at ss).
 
-The direct cell's CI is not yet within the 15 minutes that the CPU budget gives it: the `.ci/run`
-above took 34 min 35 s on 8 cores, 29 min of it in the spec check (`doc/runs.rst`).
+The `.ci/run` of commit ec8cb1f took 34 min 35 s on 8 cores, 29 min of it in the spec check. The
+`.ci/run` on a clean clone of commit aad9d00, with the buffered cell in, took 26 min 29 s on 8
+cores and 183.5 core-minutes of CPU, the direct cell's two configurations 14 min 10 s of it and the
+buffered cell's 11 min 44 s, and gave the rows above and below again (`doc/runs.rst`).
 
 ## Buffered cell
 
