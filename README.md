@@ -107,7 +107,10 @@ width slip on the transistors (49.0 dBc at 65 MHz, ss) and on the model's own ro
 The `.ci/run` of commit ec8cb1f took 34 min 35 s on 8 cores, 29 min of it in the spec check. The
 `.ci/run` on a clean clone of commit aad9d00, with the buffered cell in, took 26 min 29 s on 8
 cores and 183.5 core-minutes of CPU, the direct cell's two configurations 14 min 10 s of it and the
-buffered cell's 11 min 44 s, and gave the rows above and below again (`doc/runs.rst`).
+buffered cell's 11 min 44 s (`doc/runs.rst`). In that run, after the core gained port ref, the
+direct cell's rows moved from the table above by at most 0.6 dB (fast-mode SFDR 73.5 dBc at tt and
+65.4 dBc at ss) and 0.03 mV (held error 4.08, 4.10 and 3.78 mV), and the buffered cell's rows
+equal the table below.
 
 ## Buffered cell
 
