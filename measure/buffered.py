@@ -1,16 +1,7 @@
 import numpy as np
 
+from .clocked import crossings, middle
 from .raw import MeasureError
-
-
-def crossings(time, signal, level, rising):
-    above = signal > level
-    k = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
-    return time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-
-
-def middle(signal):
-    return (signal.min() + signal.max()) / 2
 
 
 def clock_edges(plot, clock="clk"):

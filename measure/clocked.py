@@ -16,11 +16,19 @@ class Cycles:
     held: np.ndarray
 
 
+def crossings(time, signal, level, rising):
+    """Interpolated times at which the signal crosses the level in the given direction."""
+    above = signal > level
+    k = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    return time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+
+
+def middle(signal):
+    return (signal.min() + signal.max()) / 2
+
+
 def falling_edges(time, clock):
-    threshold = (clock.min() + clock.max()) / 2
-    high = clock > threshold
-    k = np.flatnonzero(high[:-1] & ~high[1:])
-    return time[k] + (threshold - clock[k]) * (time[k + 1] - time[k]) / (clock[k + 1] - clock[k])
+    return crossings(time, clock, middle(clock), rising=False)
 
 
 def edges(plot, skip, points, clock="clk"):
