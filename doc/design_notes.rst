@@ -814,6 +814,20 @@ gate node charges a capacitor once the core conducts. The kick node of the
 start-up circuit now has a capacitor to vdd, because on the 1 ns ramp it was
 pulled 0.26 V below ground and gave its pull-up 1.58 V.
 
+Floating nodes of the ready gates
+---------------------------------
+
+Holding the clock generator in track until ready left nodes in its gates
+floating for the first 100 ns, and ``stress`` at 1.32 V found them kicked past
+the rails by clk's 50 ps edges: the middle node of the nand that makes hold_n
+(phi1_n held low) gave 1.51 V, a nor with its static pmos next to the output
+1.55 V, and an aoi with its static pmos next to the output 1.43 V. clk_b now
+stays low until ready, so the nand's stack no longer sees clk edges, the nor
+and the aoi keep their static pmos next to vdd, where the node between the pmos
+follows the output, and the aoi's node under its static pmos has a 3 um square
+cap_cmim to vdd against the supply ramp. Putting the aoi's static pmos next to
+the output also slowed track_n and moved gap_rise from 280 to 379 ps at ss.
+
 Held error against the sampling instant
 ---------------------------------------
 

@@ -892,8 +892,8 @@ CPU time (user and system, from ``/usr/bin/time``) of ``signoff sim
 signoff/peptrack_fa.toml BENCH --corner C -j 1`` on the working tree of
 2026-12-25 before its first landing, with the drawn core extracted, eight runs
 at a time on the 8-core machine (the mismatch rows with ``-j 2`` and ``-j 4``).
-These runs also made the buffered cell's figures in the README. ``loop`` starts its four decks side by side;
-the others run one ngspice thread.
+These runs also made the buffered cell's figures in the README. ``loop`` runs its four decks one after another
+(its ``--jobs`` is left at 1), and every bench runs one ngspice thread.
 
 .. list-table::
    :header-rows: 1
