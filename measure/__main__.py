@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,8 +17,12 @@ def figure(name, value):
     print(f"{PREFIX}{name} = {value:.6g}")
 
 
-def cycles(args):
-    plot = read(Path(args.dir) / args.raw)[0]
+def record(args):
+    return read(Path(args.dir) / args.raw)[0]
+
+
+def cycles(args, plot=None):
+    plot = plot or record(args)
     return clocked.sample(plot, args.skip, args.points, args.clock, args.inputs, args.outputs, args.read)
 
 
@@ -80,9 +85,15 @@ def run_vgs(args):
 
 
 def run_psr(args):
-    held = cycles(args).held
+    plot = record(args)
+    held = cycles(args, plot).held
     if args.tone_bin is None:
         figure("psr_db", spectrum.psr_db(held, args.fs, args.ripple, args.ripple_freq))
+        # each side's own share, which the difference cancels only where the sides agree
+        for node, side in zip(args.outputs, clocked.held_each(plot, args.skip, args.points, args.outputs,
+                                                              args.clock, args.read)):
+            name = re.sub(r"\W", "_", node)
+            figure(f"ripple_{name}_uv", 1e6 * spectrum.ripple_amplitude(side, args.fs, args.ripple_freq))
     else:
         figure("psr_tone_db", spectrum.psr_tone_db(held, args.tone_bin, args.fs, args.ripple, args.ripple_freq))
 

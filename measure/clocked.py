@@ -48,18 +48,28 @@ def edges(plot, skip, points, clock="clk"):
     return times, period
 
 
-def sample(plot, skip, points, clock="clk", inputs=("vinp", "vinn"), outputs=("outp", "outn"), read=HOLD):
+def read_instants(plot, skip, points, clock="clk", read=HOLD):
     if not 0 < read < 0.5:
         raise MeasureError(f"a held value is read in hold, between 0 and 0.5 of the period, not at {read}")
-    time = plot.scale
     times, period = edges(plot, skip, points, clock)
-    if times[-1] + read * period > time[-1]:
+    if times[-1] + read * period > plot.scale[-1]:
         raise MeasureError("the record ends before the last held value")
+    return times, period
+
+
+def sample(plot, skip, points, clock="clk", inputs=("vinp", "vinn"), outputs=("outp", "outn"), read=HOLD):
+    times, period = read_instants(plot, skip, points, clock, read)
 
     def difference(pair, at):
-        return np.interp(at, time, plot[pair[0]] - plot[pair[1]])
+        return np.interp(at, plot.scale, plot[pair[0]] - plot[pair[1]])
 
     return Cycles(times, period, difference(inputs, times), difference(outputs, times + read * period))
+
+
+def held_each(plot, skip, points, nodes, clock="clk", read=HOLD):
+    """Each node's own held values, read at the same instants as sample's."""
+    times, period = read_instants(plot, skip, points, clock, read)
+    return [np.interp(times + read * period, plot.scale, plot[node]) for node in nodes]
 
 
 def gate_source(plot, skip, points, gate, source, clock="clk"):

@@ -50,9 +50,12 @@ def ripple_bin(points, rate, frequency):
     return k
 
 
+def ripple_amplitude(samples, rate, frequency=10e6):
+    return bin_amplitude(samples, ripple_bin(len(samples), rate, frequency))
+
+
 def psr_db(samples, rate, amplitude=0.02, frequency=10e6):
-    ripple = ripple_bin(len(samples), rate, frequency)
-    return decibels(amplitude, bin_amplitude(samples, ripple))
+    return decibels(amplitude, ripple_amplitude(samples, rate, frequency))
 
 
 def psr_tone_db(samples, tone, rate, amplitude=0.02, frequency=10e6):

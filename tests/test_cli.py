@@ -50,6 +50,22 @@ def test_errors_exit_nonzero(tmp_path):
     assert measure("psr", "missing.raw", "--points", 128).returncode != 0
 
 
+@pytest.mark.parametrize("p_uv, n_uv", [(800, 600), (600, 800)])
+def test_psr_each_side(raw_writer, tmp_path, p_uv, n_uv):
+    # 16 cycles at 160 MS/s, both sides carry the 10 MHz ripple in phase, so the difference is 200 uV
+    period = 6.25e-9
+    time = np.arange(0, 17 * period, 0.01e-9)
+    clock = np.where((time % period) < period / 2, 1.2, 0.0)
+    ripple = np.sin(2 * np.pi * 10e6 * time + 0.4)
+    raw_writer("psr.raw", {"time": time, "v(clk)": clock, "v(vinp)": 0.85 + 0 * time, "v(vinn)": 0.35 + 0 * time,
+                           "v(outp)": 0.81 + 1e-6 * p_uv * ripple, "v(outn)": 0.32 + 1e-6 * n_uv * ripple})
+    result = figures(measure("psr", "psr.raw", "--points", 16, "--fs", 160e6, "--dir", tmp_path))
+    # the clock falls at the middle of each period, so samples are taken 0.95 period after each rise
+    assert result["ripple_outp_uv"] == pytest.approx(p_uv, rel=2e-3)
+    assert result["ripple_outn_uv"] == pytest.approx(n_uv, rel=2e-3)
+    assert result["psr_db"] == pytest.approx(40, abs=0.02)
+
+
 def test_starts_spread(clocked_raw, tmp_path):
     points = 32
     phase = 2 * np.pi * 7 * np.arange(points) / points

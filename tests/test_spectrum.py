@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.raw import MeasureError
-from measure.spectrum import bin_amplitude, psr_db, psr_tone_db, sfdr
+from measure.spectrum import bin_amplitude, psr_db, psr_tone_db, ripple_amplitude, sfdr
 
 POINTS = 128
 n = np.arange(POINTS)
@@ -35,6 +35,12 @@ def test_bin_amplitude():
 def test_psr(rate, ripple):
     samples = 0.5 + tone(ripple, 0.2e-3, 0.7)
     assert psr_db(samples, rate, 0.02, 10e6) == pytest.approx(40, abs=1e-9)
+
+
+@pytest.mark.parametrize("rate, ripple", [(40e6, 32), (160e6, 8)])
+def test_ripple_amplitude(rate, ripple):
+    samples = 0.35 + tone(ripple, 0.8e-3, 2.1) + tone(ripple + 3, 5e-3)
+    assert ripple_amplitude(samples, rate, 10e6) == pytest.approx(0.8e-3, rel=1e-9)
 
 
 def test_psr_refuses_fractional_bin():
