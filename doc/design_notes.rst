@@ -723,6 +723,16 @@ so the model's own row ``model_sfdr`` catches the slip. The model bench
 the fault reruns only the fit. The transistor rows catch the slip too:
 ``sfdr_fast_short`` (65 MHz, 32 points) is the shortest of them.
 
+After M7 and M2 were widened for the ripple rows (the note on ripple rejection
+at ss below), the slipped switch reads 56.7 dBc at ss on ``sfdr_fast_short``
+in the faults check of ``signoff run signoff/peptrack.toml`` on the working
+tree, 0.7 dB inside the limit, where it read 49.0 dBc before. The gate node
+now settles within track, which was part of what the narrow switch lost at ss.
+``sfdr_fast`` still reads 55.1 dBc at ss with the slip (``signoff sim`` on a
+patched copy), but a faults rerun of its four records at every corner costs
+about 28 core-minutes, so the transistor fault stands as a listed miss in
+``signoff/pending`` and the model's own row catches the slip.
+
 Layout builds side by side
 --------------------------
 
@@ -750,6 +760,96 @@ Model bugs met while it was built
   (positive dB), where the datasheet's plot reads dBc (negative), so the plot
   came out blank. ``model/compare.py`` now writes dBc, and the datasheet's
   plot is drawn from the CI run of 906e0ef, which used the corrected writer.
+
+Ripple rejection at ss in fast mode
+-----------------------------------
+
+The ripple rows first ran their mismatch samples at tt alone, with the positive
+full-scale input. Run over the same ten samples at ss and ff and with the
+negative full-scale input as well (``signoff sim signoff/peptrack.toml
+psr_fast`` on the tree of commit 4de47be), fast mode gave 37.6 dB at ss against
+40, with four of the ten negative-input samples under the limit, and 40.2 dB at
+best with the positive input there. At tt and ff every sample gave 53.9 dB or
+more. The two sides' held values followed the ripple by different amounts: with
+the positive input, outp (0.85 V) carried 816 to 860 uV of the 20 mV and outn
+(0.35 V) 665 to 686 uV. At the crossing of ss transistors with bcs passives the
+worst of three samples read 36.0 dB.
+
+Copies of the ripple deck with both inputs at one level, run by ngspice alone on
+the extracted core at ss without mismatch, gave a single-ended ripple of 678,
+725 and 843 uV at 0.35, 0.6 and 0.85 V, where tt gave 682, 674 and 664 uV and
+ff 664, 684 and 666 uV. The same copies with one block's supply replaced by a
+clean source located it. With CB recharged from a clean supply (M2's drain) the
+ripple at 0.35 and 0.85 V fell to 313 and 208 uV, and with the clock generator
+on a clean supply it was 454 and 690 uV. Holding spd_n at ground, or moving
+M4's gate, the transmission gates' n-well or the extracted wiring to vdd onto a
+clean supply, each changed it by under 2%. So the part that follows the input
+comes through CB, whose voltage is vdd at the end of the previous hold.
+
+At ss and a 0.85 V input the gate node was still rising at the sampling edge.
+On the schematic its voltage above the input was 0.820 V 0.5 ns before the
+edge, 0.866 V 0.25 ns before it and 0.889 V at the edge, while at 0.35 V it had
+settled at 0.94 V half a nanosecond earlier. M7, 1 um wide, charges the gate
+node from CB's top plate through track, and at the high input the node needed
+most of the 2.8 ns. The charge that the switch releases at the edge then
+depends on how far the node has risen, and that depends on CB's voltage and so
+on vdd, more at the high input than at the low one.
+
+The attempts, each a copy of the ripple deck on the schematic at ss with both
+inputs at 0.35 and then at 0.85 V, single-ended ripple:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - 0.35 V
+     - 0.85 V
+   * - none
+     - 775 uV
+     - 949 uV
+   * - M3 three times wider, so that the gate falls faster
+     - 996 uV
+     - 1198 uV
+   * - CB 900 fF
+     - 786 uV
+     - 915 uV
+   * - switch 14 um, 10 um
+     - 667 uV, 569 uV
+     - 734 uV, 589 uV
+   * - M5's gate on phi1
+     - 785 uV
+     - 980 uV
+   * - M7 1.5 um
+     - 765 uV
+     - 803 uV
+   * - M7 2 um, 4 um
+     - 777 uV, 857 uV
+     - 810 uV, 867 uV
+
+A narrower switch flattens the response as well, but raises the on-resistance
+that sets fast-mode SFDR, and M5's gate on phi1 overstresses M5 (the first note
+above). With M7 at 1.5 um the gate node settles about 1 ns before the edge at
+ss. At ff a wider M7 makes the response grow again at the high input. Taking
+20 mV over the difference of the two levels' ripple components, ff gave 48.7 dB
+with 1.5 um and 46.4 dB with 2 um on these copies, against 52.8 dB with 1 um,
+so the width is not taken further. On the extracted core with M7's width
+edited, the same figure was 56.7, 52.7, 57.8 and 49.8 dB at tt, ss, ff and ss
+with bcs passives for 1.5 um, where 1 um gave 55.2, 41.4, 62.4 and 37.2 dB.
+
+M7 at 1.5 um alone raised M6 to 1.408 V at ss and 1.32 V (``signoff run
+signoff/peptrack.toml`` on the working tree), because the gate node's faster
+first charge pulled CB's bottom plate to -0.089 V before M8 conducted. M2 at
+12 um, eight times M7 as 8 um was to 1 um, holds CB's top plate up through that
+charge. A copy of the extracted core with M2 widened gave M6 1.376 V, and the
+redrawn core gives 1.386 V for the whole cell at ss, where the clock
+generator's pre-driver is again the worst device.
+
+With M7 at 1.5 um and M2 at 12 um drawn and extracted, ``signoff run
+signoff/peptrack.toml`` on the working tree gave 50.7 dB at ss as the worst of
+the fast-mode ripple rows, and the two sides' ripple at ss within 5% of each
+other (695 to 711 uV at 0.85 V, 664 to 675 uV at 0.35 V). The gate-source
+spread at ss fell from 83.0 to 46.4 mV, because at 0.85 V the node now settles
+before the boost bench reads it.
 
 Buffered cell
 -------------

@@ -413,9 +413,9 @@ def draw_driver(layout, cell, x, y):
     width = switch["right"] + 400
 
     # boosted well
-    m7 = mos("pmos", "1u", "0.13u", 1, 23700, row_e)
+    m7 = mos("pmos", "1.5u", "0.13u", 1, 23700, row_e)
     m5 = mos("pmos", "0.3u", "0.5u", 1, 25000, row_e)
-    m2 = mos("pmos", "8u", "0.13u", 4, 26700, row_e)
+    m2 = mos("pmos", "12u", "0.13u", 6, 26700, row_e)
 
     # well and its tie to ct
     # one well for m2, m5 and m7, held small because its junction to the substrate loads ct
@@ -530,16 +530,16 @@ def draw_driver(layout, cell, x, y):
     rect("m2", m7["strips"][1] - 145, 11805, 27050, 12095)
 
     # vdd
-    tap(m2, 1, 12700)
-    tap(m2, 3, 12700)
-    rect("m2", m2["strips"][1] - 145, 12555, max(trunk_vdd, m2["strips"][3]) + 145, 12845)
+    for k in (1, 3, 5):
+        tap(m2, k, 12700)
+    rect("m2", m2["strips"][1] - 145, 12555, max(trunk_vdd, m2["strips"][5]) + 145, 12845)
     square("via2", trunk_vdd, 12700, 190)
     rect("m3", trunk_vdd - 150, 0, trunk_vdd + 150, 12845)
 
     # ct
-    for device, k in ((m7, 0), (m5, 0), (m2, 0), (m2, 2), (m2, 4)):
+    for device, k in ((m7, 0), (m5, 0), (m2, 0), (m2, 2), (m2, 4), (m2, 6)):
         extend(device, k, device["y"], 13700)
-    rect("m1", 22400, 13420, m2["strips"][4] + 105, 13980)
+    rect("m1", 22400, 13420, m2["strips"][6] + 105, 13980)
     stack(22900, 13700, "m1", "m5")
     square("m5", 22900, 13700, 620)
     square("topvia1", 22900, 13700, 420)
