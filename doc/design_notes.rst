@@ -726,9 +726,7 @@ the fault reruns only the fit. The transistor rows catch the slip too:
 After M7 and M2 were widened for the ripple rows (the note on ripple rejection
 at ss below), the slipped switch reads 56.7 dBc at ss on ``sfdr_fast_short``
 in the faults check of ``signoff run signoff/peptrack.toml`` on the working
-tree, 0.7 dB inside the limit, where it read 49.0 dBc before. The gate node
-now settles within track, which was part of what the narrow switch lost at ss.
-``sfdr_fast`` still reads 55.1 dBc at ss with the slip (``signoff sim`` on a
+tree, 0.7 dB inside the limit, where it read 49.0 dBc before. ``sfdr_fast`` still reads 55.1 dBc at ss with the slip (``signoff sim`` on a
 patched copy), but a faults rerun of its four records at every corner costs
 about 28 core-minutes, so the transistor fault stands as a listed miss in
 ``signoff/pending`` and the model's own row catches the slip.
