@@ -53,6 +53,9 @@ end
 * held capacitance in hold from the admittance at 10 MHz, every element of the
 * netlist included: 1/Cp + 1/Cn = 2 pi f |v(outp) - v(outn)| for 1 A
 alter @vclk[pulse] = [ 0 $supply 1 50p 50p 1 2 ]
+* the hold-state operating point fell back to a transient one at ss and 85 C
+* under the fixture's 1e-5; the admittance moved by 1e-5 of itself with 1e-4
+option reltol=1e-4
 ac lin 1 10meg 10meg
 let inverse = real(2 * pi * 10e6 * mag(v(outp) - v(outn)))
 let held_pf = 2e12 / inverse

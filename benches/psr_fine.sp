@@ -6,15 +6,15 @@ ripple on vdd against the held value, fine mode, positive then negative full-sca
 vsupply supply 0 pwl(0 0 1n {vdd})
 vripple vdd supply sin(0 0.02 10meg)
 
-* 10 cycles of each polarity, the inputs swapped as the 10th hold ends
-.param swap={10*period}
+* 6 cycles of each polarity, the inputs swapped as the 6th hold ends
+.param swap={6*period}
 vsp source_p 0 pwl(0 0.85 {swap} 0.85 {swap+0.1n} 0.35)
 vsn source_n 0 pwl(0 0.35 {swap} 0.35 {swap+0.1n} 0.85)
 .include benches/fixture.spice
 xdut vinp vinn outp outn clk spd vdd 0 peptrack
 
 .save v(clk) v(vinp) v(vinn) v(outp) v(outn)
-.tran 0.5n {20*period} uic
+.tran 0.5n {12*period} uic
 
 .control
 run

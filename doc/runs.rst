@@ -885,6 +885,183 @@ The longer path from clk to phi1_n is the likely cause of the lower tone
 figure, which was not traced further. The crossings in
 ``signoff/crossings/peptrack_crossings.toml`` were not rerun either.
 
+Ripple rows over the corners and both inputs
+--------------------------------------------
+
+Each ripple bench runs one record from power-up with 20 mV of 10 MHz ripple on
+vdd: the positive full-scale DC input (0.85 and 0.35 V), then the inputs
+swapped for the negative one. Fast mode reads 16 held values of each input
+(one ripple period at 160 MS/s) after 4 and 2 settling cycles, fine mode 8
+(two ripple periods at 40 MS/s) after 2 and 2. On the 32-point records of the
+runs below, the first 16 of 32 fast-mode values gave the same rejection within
+0.05 dB (41.17 against 41.21 dB at ss, 54.76 against 54.79 dB at tt), and fine
+mode with 8 values within 0.04 dB. Two settling cycles from power-up gave 3 dB
+less in fast mode (38.7 against 41.2 dB at ss), and one cycle after the swap
+0.4 dB less, so fast mode keeps 4 and 2. ``python3 -m measure psr`` also prints
+each side's own ripple (``ripple_outp_uv`` and ``ripple_outn_uv``), which the
+difference cancels only where the sides agree. A copy of ``psr_fast`` with
+``reltol=1e-4`` gave 47.4 dB at ss where ``1e-5`` gave 50.7 dB, so the
+benches keep the fixture's ``1e-5``.
+
+Rejection over the ten mismatch samples of each corner, from ``signoff sim
+signoff/peptrack.toml psr_fast`` and ``psr_fine``, on the tree of commit
+4de47be (before, with the first windows of 16 and 8 values after 4 settling
+cycles each) and on the working tree after the driver's change (after). The
+bold figures are under the 40 dB limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss
+     - ff
+   * - ``psr_fast`` and ``psr_fast_corners``, positive input, before
+     - 53.9 to 55.8 dB
+     - 40.2 to 43.4 dB
+     - 59.7 to 63.6 dB
+   * - ``psr_fast_negative``, before
+     - 53.9 to 56.2 dB
+     - **37.6** to 43.2 dB, four samples under 40
+     - 59.4 to 61.9 dB
+   * - ``psr_fast`` and ``psr_fast_corners``, positive input, after
+     - 53.8 to 56.5 dB
+     - 50.7 to 53.7 dB
+     - 56.3 to 60.3 dB
+   * - ``psr_fast_negative``, after
+     - 53.9 to 56.5 dB
+     - 51.8 to 53.7 dB
+     - 57.1 to 62.4 dB
+   * - ``psr_fine`` and ``psr_fine_corners``, positive input, before
+     - 53.0 to 54.9 dB
+     - 56.2 to 57.5 dB
+     - 51.6 to 53.5 dB
+   * - ``psr_fine_negative``, before
+     - 53.3 to 55.1 dB
+     - 56.1 to 57.5 dB
+     - 51.7 to 53.7 dB
+   * - ``psr_fine`` and ``psr_fine_corners``, positive input, after
+     - 53.2 to 54.5 dB
+     - 55.1 to 56.7 dB
+     - 51.9 to 53.4 dB
+   * - ``psr_fine_negative``, after
+     - 53.0 to 54.6 dB
+     - 55.0 to 56.8 dB
+     - 51.8 to 53.3 dB
+
+Each side's ripple at ss in fast mode with the positive input moved from 816
+to 860 uV at 0.85 V and 665 to 686 uV at 0.35 V (before) to 695 to 711 uV and
+664 to 675 uV (after). The fast-mode bench took 42 CPU seconds a sample and the
+fine-mode bench 28 (``signoff sim ... --corner ss -j 8``, ten samples side by
+side on the 8-core machine), so the two benches cost about 2 100 CPU seconds
+over their 60 runs in CI, where the ten 36-cycle records of each mode at tt
+had taken about 720 (the same command, two samples at a time).
+
+The fast-mode ripple bench at the crossings, three mismatch samples each, with
+``signoff sim signoff/crossings/peptrack_crossings.toml psr_fast --samples 3
+--corner ...`` (before: the tree of commit 4de47be with 16-value windows after
+4 settling cycles each; after: the working tree after the driver's change).
+Worst of the three samples, positive and negative input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - before
+     - after
+   * - ss, 1.32 V, -40 C
+     - 57.4, 57.4 dB
+     - 56.4, 56.6 dB
+   * - ff, 1.08 V, 85 C
+     - 53.8, 53.2 dB
+     - 53.5, 53.5 dB
+   * - ss, 1.08 V, -40 C, bcs passives
+     - **37.3**, **36.0** dB
+     - 48.4, 49.2 dB
+   * - ff, 1.32 V, 85 C, wcs passives
+     - 61.2, 59.0 dB
+     - 64.5, 63.1 dB
+   * - ss, 1.32 V, 85 C
+     - 57.8, 57.2 dB
+     - 58.2, 57.7 dB
+   * - ff, 1.32 V, -40 C
+     - 52.5, 51.3 dB
+     - 54.1, 53.2 dB
+   * - tt, 1.32 V, -40 C
+     - 53.3, 52.9 dB
+     - 54.3, 54.4 dB
+   * - tt, 1.32 V, 85 C
+     - 56.4, 55.5 dB
+     - 58.8, 57.6 dB
+
+The other crossing benches were rerun on the working tree after the driver's
+change (``signoff sim signoff/crossings/peptrack_crossings.toml BENCH --corner
+...``, ``sfdr_fast`` at the first four crossings only). No row was missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.32 V
+     - ff, 1.08 V
+     - ss, bcs
+     - ff, wcs
+     - limit
+   * - ``noc`` gap_fall_ps
+     - 180
+     - 189
+     - 291
+     - 138
+     - 100 to 400
+   * - ``noc`` gap_rise_ps
+     - 225
+     - 244
+     - 374
+     - 174
+     - 100 to 400
+   * - ``boost`` vgs_spread_mv
+     - 44.9
+     - 69.0
+     - 56.7
+     - 73.7
+     - at most 100
+   * - ``track`` held_error_mv
+     - 3.6
+     - 4.4
+     - 4.8
+     - 3.1
+     - at most 10
+   * - ``sfdr_fine`` sfdr_dbc
+     - 100.8
+     - 92.8
+     - 90.0
+     - 87.0
+     - at least 66
+   * - ``sfdr_fast`` sfdr_dbc
+     - 85.4
+     - 72.8
+     - 62.2
+     - 73.0
+     - at least 56
+   * - ``sfdr_fast`` sfdr_spread_db
+     - 0.14
+     - 0.08
+     - 0.07
+     - 0.06
+     - at most 1
+   * - ``stress`` stress_max_v at each crossing's own supply
+     - 1.386
+     - 1.132
+     - 1.320
+     - 1.379
+     - at most 1.40 at 1.32 V
+
+``stress`` at the crossings of process and temperature at 1.32 V gave 1.3851 V
+at ss and 85 C, 1.3768 V at ff and -40 C, 1.3793 V at tt and -40 C and 1.3819 V
+at tt and 85 C. The gate-source spread at ss with bcs passives, the thinnest
+crossing before (97.6 mV), is now 56.7 mV, because the gate node settles
+before ``boost`` reads it at 0.85 V.
+
 Buffered cell: run times a corner (DR30, DR33)
 ----------------------------------------------
 
