@@ -17,7 +17,7 @@ xm4 gate vdd mid vss sg13_lv_nmos w=36u l=0.13u
 xm11 mid on_n vdd vdd sg13_lv_pmos w=8u l=0.13u
 xm5 g7 gate ct ct sg13_lv_pmos w=2u l=0.13u
 xm6 g7 on cb vss sg13_lv_nmos w=3u l=0.13u
-* six times the core's: 90% of the final gate drive within 0.4 ns at ss
+* four times the core's: 90% of the final gate drive within 0.4 ns at ss
 xm7 gate g7 ct ct sg13_lv_pmos w=6u l=0.13u
 * small, it holds m7 on against the falling gate node at turn-off
 xm10 g7 gate cb vss sg13_lv_nmos w=0.5u l=0.13u

@@ -175,13 +175,13 @@ Figures are given at three corners:
 Three rows set their own conditions. The noise row runs at 85 C at each corner,
 the overstress row at 1.32 V at each corner, and a second overstress row at the
 slow process, 1.32 V and 85 C. The mismatch rows run fixed
-seeds at tt.
+seeds at tt, and the ripple rows run the same seeds at ss and ff too.
 
 Results
 -------
 
 Every figure in the two tables of rows below is from one run, called the CI run
-here. It is the ``.ci/run`` of 2026-12-25 on a clean clone of commit ec8cb1f,
+here. It is the ``.ci/run`` of 2026-12-26 on a clean clone of commit 2bfb567,
 which ran ``signoff run`` on ``signoff/peptrack.toml`` and
 ``signoff/peptrack_core.toml``. The view is the netlist that the figure was
 simulated on:
@@ -215,71 +215,71 @@ These rows are locked in ``signoff/peptrack.limits.toml`` and
      - Run
    * - function_typical: held error from power-up, fine mode
      - at most 10 mV
-     - 4.10 mV
+     - 3.99 mV
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - function: held error from power-up, fine mode
      - at most 10 mV
-     - 4.10 mV
-     - 4.11 mV
-     - 3.81 mV
+     - 3.99 mV
+     - 4.02 mV
+     - 3.71 mV
      - extracted core
      - CI run
    * - vgs_spread: switch VGS over 0.35 to 0.85 V, whole cell
      - at most 100 mV
-     - 55.4 mV
-     - 83.0 mV
-     - 87.9 mV
+     - 54.2 mV
+     - 46.4 mV
+     - 84.1 mV
      - extracted core
      - CI run
    * - core_vgs_spread: switch VGS over 0.35 to 0.85 V, core alone
      - at most 100 mV
-     - 55.0 mV
-     - 76.5 mV
-     - 87.6 mV
+     - 54.1 mV
+     - 42.1 mV
+     - 83.7 mV
      - extracted core
      - CI run
    * - sfdr_fine: SFDR, fine mode, 19.0625 MHz
      - at least 66 dBc
-     - 98.8 dBc
-     - 93.4 dBc
-     - 87.0 dBc
+     - 98.9 dBc
+     - 92.9 dBc
+     - 84.6 dBc
      - extracted core
      - CI run
    * - sfdr_fine_stretch: the same figure (stretch row, gates nothing)
      - at least 72 dBc
-     - 98.8 dBc
-     - 93.4 dBc
-     - 87.0 dBc
+     - 98.9 dBc
+     - 92.9 dBc
+     - 84.6 dBc
      - extracted core
      - CI run
    * - sfdr_fast: SFDR, fast mode, 71.25 MHz
      - at least 56 dBc
-     - 74.1 dBc
-     - 65.8 dBc
-     - 73.8 dBc
+     - 74.6 dBc
+     - 65.4 dBc
+     - 71.3 dBc
      - extracted core
      - CI run
    * - noise_fine: sampled differential noise, fine mode, 85 C (estimate)
      - at most 110 uV rms
-     - 96.1 uV
-     - 91.0 uV
-     - 100.6 uV
+     - 96.0 uV
+     - 90.9 uV
+     - 100.5 uV
      - extracted core
      - CI run
    * - psr_fine: rejection of 10 MHz ripple on vdd, fine mode, 10 mismatch
        samples
      - at least 40 dB
-     - 53.0 to 54.9 dB
+     - 53.1 to 54.6 dB
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - psr_fast: the same in fast mode
      - at least 40 dB
-     - 53.7 to 55.6 dB
+     - 53.8 to 56.5 dB
      - not a corner of this row
      - not a corner of this row
      - extracted core
@@ -287,7 +287,7 @@ These rows are locked in ``signoff/peptrack.limits.toml`` and
    * - pedestal_fine: differential pedestal, fine mode, mean plus and minus
        3 sigma of 30 mismatch samples
      - within 2 mV
-     - -0.15 to 0.17 mV
+     - -0.17 to 0.18 mV
      - not a corner of this row
      - not a corner of this row
      - extracted core
@@ -296,28 +296,28 @@ These rows are locked in ``signoff/peptrack.limits.toml`` and
      - at most 1.40 V
      - 1.380 V
      - 1.386 V
-     - 1.380 V
+     - 1.379 V
      - extracted core
      - CI run
    * - power_fine: supply power, fine mode, full-scale input
      - at most 200 uW
-     - 26.1 uW
+     - 29.1 uW
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - power_fast: supply power, fast mode, full-scale input
      - at most 600 uW
-     - 104.2 uW
+     - 116.2 uW
      - not a corner of this row
      - not a corner of this row
      - extracted core
      - CI run
    * - model_agreement: model's fine-mode SFDR against the transistors'
      - within 3 dB
-     - 0.15 dB
-     - 1.47 dB
-     - 0.47 dB
+     - 0.51 dB
+     - 0.00 dB
+     - 0.09 dB
      - model and extracted core
      - CI run
 
@@ -333,8 +333,13 @@ across each side's bank in track (top plate less the mean of the four bottom
 plates), integrated to 100 GHz, and 2kT/(C + Ctop) from the netlist's
 capacitance at the corner.
 
-The ripple rows apply 20 mV of 10 MHz ripple on vdd with a positive full-scale
-DC input and compare it with its component in the differential held value.
+The ripple rows apply 20 mV of 10 MHz ripple on vdd with a full-scale DC input
+and compare it with its component in the differential held value. Each ripple
+bench runs one record from power-up, first with the positive input (0.85 V on
+vinp, 0.35 V on vinn) and then with the inputs swapped. Fast mode reads 16 held
+values of each input and fine mode 4, one ripple period each, after a few
+settling cycles. The specification's rows take the positive input at tt,
+and the project's rows below take the negative input and the other corners.
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
@@ -369,8 +374,8 @@ project's CI as the specification's rows do.
      - CI run
    * - start_states: fast-mode SFDR spread over four start states
      - at most 1 dB
-     - 0.06 dB
-     - 0.09 dB
+     - 0.10 dB
+     - 0.02 dB
      - 0.04 dB
      - extracted core
      - CI run
@@ -383,9 +388,9 @@ project's CI as the specification's rows do.
      - CI run
    * - feedthrough_fast: hold-mode feedthrough, fast mode
      - at most -40 dB
-     - -42.4 dB
-     - -43.0 dB
-     - -41.8 dB
+     - -42.6 dB
+     - -43.1 dB
+     - -42.0 dB
      - extracted core
      - CI run
    * - feedthrough_fine: hold-mode feedthrough, fine mode
@@ -404,17 +409,47 @@ project's CI as the specification's rows do.
      - CI run
    * - sfdr_fast_short: SFDR, fast mode, 65 MHz (bin 13 of 32)
      - at least 56 dBc
-     - 73.0 dBc
-     - 65.6 dBc
-     - 73.9 dBc
+     - 73.1 dBc
+     - 65.0 dBc
+     - 71.4 dBc
      - extracted core
      - CI run
    * - model_sfdr: the model's own fine-mode SFDR
      - at least 66 dBc
-     - 98.7 dBc
-     - 94.8 dBc
-     - 86.5 dBc
+     - 98.4 dBc
+     - 92.9 dBc
+     - 84.7 dBc
      - model
+     - CI run
+   * - psr_fine_corners: ripple rejection, fine mode, positive input, 10
+       mismatch samples
+     - at least 40 dB
+     - see psr_fine
+     - 55.1 to 56.6 dB
+     - 51.9 to 53.3 dB
+     - extracted core
+     - CI run
+   * - psr_fine_negative: the same with the negative input
+     - at least 40 dB
+     - 53.2 to 54.6 dB
+     - 55.0 to 56.7 dB
+     - 51.8 to 53.3 dB
+     - extracted core
+     - CI run
+   * - psr_fast_corners: ripple rejection, fast mode, positive input, 10
+       mismatch samples
+     - at least 40 dB
+     - see psr_fast
+     - 50.7 to 53.7 dB
+     - 56.3 to 60.3 dB
+     - extracted core
+     - CI run
+   * - psr_fast_negative: the same with the negative input
+     - at least 40 dB
+     - 53.9 to 56.5 dB
+     - 51.7 to 53.7 dB
+     - 57.2 to 62.3 dB
+     - extracted core
      - CI run
 
 The gap rows keep M8 and M1 from conducting together (short end) and keep
@@ -428,7 +463,7 @@ the ranges with the least margin, and the 65 MHz row holds the fast-mode limit
 at a second tone on a 32-point record, the shortest that shows the switch's
 on-resistance. psr_tone, a stretch row that gates nothing, gives the sidebands
 of the ripple on a full-scale 71.25 MHz tone in fast mode, three mismatch
-samples at tt: 32.4 to 32.7 dB below the ripple, under its 40 dB.
+samples at tt: 32.7 to 32.9 dB below the ripple, under its 40 dB.
 
 Other figures
 ~~~~~~~~~~~~~
@@ -443,7 +478,7 @@ These figures gate nothing.
      - Value
      - Source
    * - Fast-mode SFDR with the held value read at 0.15 of the period, ss
-     - 70.5 dBc
+     - 71.4 dBc
      - CI run
    * - Delay from clk falling to phi1_n rising, tt, ss and ff
      - 112, 165 and 83 ps
@@ -451,21 +486,21 @@ These figures gate nothing.
    * - Largest device voltage at 1.32 V at the crossings of process and
        temperature (ss at 85 C, ff at -40 C, tt at -40 and 85 C)
      - 1.385 V at most
-     - ``doc/design_notes.rst``
-   * - Weakest crossings of the specification's ranges: gate-source spread
-       and fast-mode SFDR at ss with bcs passives
-     - 97.6 mV and 63.2 dBc
+     - ``doc/runs.rst``
+   * - Weakest crossings of the specification's ranges: fast-mode SFDR at
+       ss with bcs passives, gate-source spread at ff with wcs passives
+     - 62.2 dBc and 73.7 mV
      - ``doc/runs.rst``
    * - Drawn core, one side
      - 80.06 by 40.53 um, 3245 um2
      - ``make gds``, bounding box
    * - Extracted wiring on the switch's gate node and on the held node
-     - 13.9 fF and 106 fF
+     - 14.4 fF and 109.7 fF
      - ``make layout``
 
 With the tone the rejection is about 20 dB lower than with a DC input, because
 the ripple moves the sampling instant through the delay from clk to the
-switch's gate. The held node carries 106 fF of wiring because a Metal4 shield
+switch's gate. The held node carries 109.7 fF of wiring because a Metal4 shield
 lies under the bank, so that each disabled bottom plate faces the held node
 rather than the substrate.
 
@@ -488,7 +523,7 @@ At ss and 1.32 V the largest voltage is 1.386 V, across the pull-down of the
 clock generator's pre-driver (xpre1) as track_n rises at the sampling edge. The
 clock generator's light nodes carry gate loads that hold them near their rails
 against the edges that couple into them. The driver's worst devices reach
-1.383 V (M4 of the n side and M7), and the bank's 1.362 V.
+1.384 V (M4 of the n side) and 1.378 V (M7), and the bank's 1.362 V.
 
 Behavioural model
 -----------------
@@ -604,7 +639,7 @@ agree with the CI run's to the digits given in the tables. After a whole
 .. figure:: plots/layout.png
 
    The drawn core (one side), built by ``make gds`` from
-   ``layout/peptrack_core.py`` at commit ec8cb1f and drawn with the kit's
+   ``layout/peptrack_core.py`` at commit 2bfb567 and drawn with the kit's
    KLayout layer properties. CB is on the left, the driver and the switch in
    the middle, and the bank of four units on the right.
 
@@ -622,9 +657,16 @@ What is open
 ``signoff/pending`` lists every open item. In plain words:
 
 - The noise bench's integral to 1000 GHz lies 2.8 to 3.0% above the integral to
-  100 GHz on the extracted core (98.8 against 96.1 uV at tt), outside the 2%
+  100 GHz on the extracted core (98.8 against 96.0 uV at tt), outside the 2%
   that the design review asks of the three upper limits. Both are below the
   110 uV limit.
-- The direct cell's CI takes longer than the 15 minutes that the CPU budget
-  gives it (34 min 35 s for the CI run on 8 cores).
-- The buffered cell, peptrack_fa, is not built yet.
+- The planted slip of the switch's width (2 um for 20 um) reads 56.7 dBc at ss
+  on the 65 MHz row, inside its 56 dBc limit, so that fault is a listed miss.
+  The specification's 71.25 MHz row reads 55.1 dBc with it, and the model's
+  own row catches the same slip.
+- The whole CI took 227.4 core-minutes of CPU on 8 cores, over the 220 that a
+  2-core machine runs in CI's 120 minutes.
+- The stretch row on the ripple sidebands of a full-scale tone reads 32.7 dB
+  against 40 dB.
+- The buffered cell, peptrack_fa, is a first cut with open rows, which the
+  README lists.

@@ -849,6 +849,18 @@ other (695 to 711 uV at 0.85 V, 664 to 675 uV at 0.35 V). The gate-source
 spread at ss fell from 83.0 to 46.4 mV, because at 0.85 V the node now settles
 before the boost bench reads it.
 
+Noise bench's hold-state operating point
+----------------------------------------
+
+With M7 and M2 widened, signoff noted that an operating point of ``noise`` at
+ss and 85 C converged only by ngspice's transient fallback. It was the second
+one, in hold, which the bench solves for the admittance of the held nodes. At
+the fixture's ``reltol=1e-5`` gmin and source stepping both failed there. The
+bench now sets ``reltol=1e-4`` before that analysis, and the operating point
+converges by gmin stepping. The held capacitance moved from 1.239891 to
+1.239876 pF at ss, and the noise figures did not move in their printed digits
+(``signoff sim signoff/peptrack.toml noise --corner tt,ss,ff``).
+
 Buffered cell
 -------------
 

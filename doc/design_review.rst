@@ -113,7 +113,8 @@ listed in ``runs.rst`` with their commands.
        before M8 conducts.
      - blocking
      - M2 is 8 um, so it holds CB's top plate near vdd while M7 first charges
-       the gate node and the bottom plate dips about 0.05 V. The clock
+       the gate node and the bottom plate dips about 0.05 V. M2 is 12 um
+       since M7 went from 1 to 1.5 um for the ripple rows (design notes). The clock
        generator's lightly loaded nodes carry loads against their overshoot.
        ``stress`` prints the worst device of each block.
      - ``stress`` at every corner (1.3995 V at ss), and the fault
@@ -279,8 +280,9 @@ listed in ``runs.rst`` with their commands.
      - The core's bootstrap driver takes 2.2 to 2.6 ns at ss, most of the
        fast-mode hold, so the flip switch cannot reuse it as it is.
      - blocking
-     - The flip switch has its own driver (peptrack_flip) with M7 six times
-       the core's; the core keeps its sizes.
+     - The flip switch has its own driver (peptrack_flip) with a 6 um M7,
+       six times the core's at the time; the core kept its sizes until its
+       M7 went to 1.5 um for the ripple rows (design notes).
      - ``flip_turn_on`` at every corner from ``settling``.
    * - DR32
      - Supply ripple moves the sampling instant through the gate delays

@@ -891,23 +891,24 @@ Ripple rows over the corners and both inputs
 Each ripple bench runs one record from power-up with 20 mV of 10 MHz ripple on
 vdd: the positive full-scale DC input (0.85 and 0.35 V), then the inputs
 swapped for the negative one. Fast mode reads 16 held values of each input
-(one ripple period at 160 MS/s) after 4 and 2 settling cycles, fine mode 8
-(two ripple periods at 40 MS/s) after 2 and 2. On the 32-point records of the
-runs below, the first 16 of 32 fast-mode values gave the same rejection within
-0.05 dB (41.17 against 41.21 dB at ss, 54.76 against 54.79 dB at tt), and fine
-mode with 8 values within 0.04 dB. Two settling cycles from power-up gave 3 dB
-less in fast mode (38.7 against 41.2 dB at ss), and one cycle after the swap
-0.4 dB less, so fast mode keeps 4 and 2. ``python3 -m measure psr`` also prints
+(one ripple period at 160 MS/s) after 4 and 2 settling cycles, fine mode 4
+(one ripple period at 40 MS/s) after 2 and 2. On the 32-point records of the
+earlier benches, the first 16 of 32 fast-mode values gave the same rejection
+within 0.05 dB (41.17 against 41.21 dB at ss, 54.76 against 54.79 dB at tt),
+and fine mode with 8 values within 0.04 dB. On the fine-mode records of 8
+values, 4 of them gave the same within 0.11 dB at tt, ss and ff. Two settling
+cycles from power-up gave 3 dB less in fast mode (38.7 against 41.2 dB at ss),
+and one cycle after the swap 0.4 dB less, so fast mode keeps 4 and 2. ``python3 -m measure psr`` also prints
 each side's own ripple (``ripple_outp_uv`` and ``ripple_outn_uv``), which the
 difference cancels only where the sides agree. A copy of ``psr_fast`` with
 ``reltol=1e-4`` gave 47.4 dB at ss where ``1e-5`` gave 50.7 dB, so the
 benches keep the fixture's ``1e-5``.
 
 Rejection over the ten mismatch samples of each corner, from ``signoff sim
-signoff/peptrack.toml psr_fast`` and ``psr_fine``, on the tree of commit
+signoff/peptrack.toml psr_fast`` and ``psr_fine`` on the tree of commit
 4de47be (before, with the first windows of 16 and 8 values after 4 settling
-cycles each) and on the working tree after the driver's change (after). The
-bold figures are under the 40 dB limit.
+cycles each), and from the ``.ci/run`` of commit 2bfb567 (after). The bold
+figures are under the 40 dB limit.
 
 .. list-table::
    :header-rows: 1
@@ -930,8 +931,8 @@ bold figures are under the 40 dB limit.
      - 56.3 to 60.3 dB
    * - ``psr_fast_negative``, after
      - 53.9 to 56.5 dB
-     - 51.8 to 53.7 dB
-     - 57.1 to 62.4 dB
+     - 51.7 to 53.7 dB
+     - 57.2 to 62.3 dB
    * - ``psr_fine`` and ``psr_fine_corners``, positive input, before
      - 53.0 to 54.9 dB
      - 56.2 to 57.5 dB
@@ -941,21 +942,21 @@ bold figures are under the 40 dB limit.
      - 56.1 to 57.5 dB
      - 51.7 to 53.7 dB
    * - ``psr_fine`` and ``psr_fine_corners``, positive input, after
-     - 53.2 to 54.5 dB
-     - 55.1 to 56.7 dB
-     - 51.9 to 53.4 dB
+     - 53.1 to 54.6 dB
+     - 55.1 to 56.6 dB
+     - 51.9 to 53.3 dB
    * - ``psr_fine_negative``, after
-     - 53.0 to 54.6 dB
-     - 55.0 to 56.8 dB
+     - 53.2 to 54.6 dB
+     - 55.0 to 56.7 dB
      - 51.8 to 53.3 dB
 
 Each side's ripple at ss in fast mode with the positive input moved from 816
 to 860 uV at 0.85 V and 665 to 686 uV at 0.35 V (before) to 695 to 711 uV and
-664 to 675 uV (after). The fast-mode bench took 42 CPU seconds a sample and the
-fine-mode bench 28 (``signoff sim ... --corner ss -j 8``, ten samples side by
-side on the 8-core machine), so the two benches cost about 2 100 CPU seconds
-over their 60 runs in CI, where the ten 36-cycle records of each mode at tt
-had taken about 720 (the same command, two samples at a time).
+664 to 675 uV (after). The fast-mode bench took 1 192 CPU seconds for its 30
+runs (``signoff sim signoff/peptrack.toml psr_fast -j 8``, eight runs side by
+side on the 8-core machine) and the fine-mode bench 396 for its 30, where the
+benches of commit 4d36fb7 took 829 for their 20 runs at tt by the same
+command.
 
 The fast-mode ripple bench at the crossings, three mismatch samples each, with
 ``signoff sim signoff/crossings/peptrack_crossings.toml psr_fast --samples 3
@@ -1061,6 +1062,26 @@ at ss and 85 C, 1.3768 V at ff and -40 C, 1.3793 V at tt and -40 C and 1.3819 V
 at tt and 85 C. The gate-source spread at ss with bcs passives, the thinnest
 crossing before (97.6 mV), is now 56.7 mV, because the gate node settles
 before ``boost`` reads it at 0.85 V.
+
+CI run time with the ripple rows
+--------------------------------
+
+The ``.ci/run`` on a clean clone of commit 2bfb567 (``CI=true``, empty HOME,
+8 cores, ``../shared`` beside it, nothing else running) took 31 min 50 s of wall
+time and 13 645 CPU seconds (13 593 user and 52 system, from
+``/usr/bin/time``), 227.4 core-minutes, and exited 0: ``signoff/peptrack.toml``
+SIGNOFF OPEN (every row met, the switch's width slip on ``sfdr_fast_short`` a
+listed miss), ``signoff/peptrack_core.toml`` SIGNOFF PASS and
+``signoff/peptrack_fa.toml`` SIGNOFF OPEN. The spec check of the direct cell
+took 905 s and its faults 141 s, and that of the buffered cell 808 s. The
+``.ci/run`` of commit 55d218e before it, with 8 fine-mode values a window and
+other work on the machine, took 236.8 core-minutes.
+
+The ripple benches add 759 CPU seconds to the tree before them (above), so that
+tree is estimated at about 215 core-minutes on this machine, where the
+``.ci/run`` of commit 4d36fb7 measured 180.9 on the machine of its landing. The
+whole CI is over the 220 core-minutes that a 2-core machine runs in CI's
+120 minutes, and ``signoff/pending`` holds it as ``ci_time``.
 
 Buffered cell: run times a corner (DR30, DR33)
 ----------------------------------------------
