@@ -1075,7 +1075,10 @@ listed miss), ``signoff/peptrack_core.toml`` SIGNOFF PASS and
 ``signoff/peptrack_fa.toml`` SIGNOFF OPEN. The spec check of the direct cell
 took 905 s and its faults 141 s, and that of the buffered cell 808 s. The
 ``.ci/run`` of commit 55d218e before it, with 8 fine-mode values a window and
-other work on the machine, took 236.8 core-minutes.
+other work on the machine, took 236.8 core-minutes. The ``.ci/run`` of commit
+8ceeb6f after it, whose changes to the tree are in documents and in the comment
+of one device, gave the same figures in every row and took 32 min 32 s and
+13 880 CPU seconds (13 828 user and 52 system), 231.3 core-minutes.
 
 The ripple benches add 759 CPU seconds to the tree before them (above), so that
 tree is estimated at about 215 core-minutes on this machine, where the
