@@ -64,7 +64,7 @@ Ports
    * - outp, outn
      - analog out
      - Top plates of the banks. Valid in hold, from 1 ns after clk falls until
-       clk rises. Each is loaded in the benches by the gate of an sg13_lv input
+       clk rises, except the first held value after power-up (see Timing). Each is loaded in the benches by the gate of an sg13_lv input
        device (W 4 um, L 0.13 um) of a clocked comparator.
    * - clk
      - in
@@ -140,6 +140,12 @@ until 0.46 of the period after the sampling edge, and the held value is read at
 0.45, just before it fires. The transient benches ramp vdd from empty
 capacitors with clk high, and the fast-mode SFDR bench also starts with clk low
 and with the disabled bottom plates set.
+
+After power-up the first held value is not valid when clk is high through the
+supply ramp, because CB is charged only in hold. With clk low through the ramp
+the first held value is valid. No bench reads the first held value: the
+function rows count from the fifth, and the other benches from the third or
+later.
 
 Operating conditions and corners
 --------------------------------
@@ -518,6 +524,12 @@ is above the 1.6 V limit in track. That is a junction voltage, which no
 inversion layer screens, and no row of the specification counts it. One run of
 the stress bench with the models' check on (SWSOA = 1), before the overstress
 redesign, is recorded in ``doc/runs.rst``.
+
+The overstress figures hold with vdd at 1.32 V. When vdd falls while the
+boosted node is charged (clk high, or a fast fall with clk running), that node
+keeps its charge, and M4 and M2 exceed 1.40 V and the models' 1.6 V until it
+discharges. No bench removes vdd; this comes from transient runs outside the
+benches.
 
 At ss and 1.32 V the largest voltage is 1.386 V, across the pull-down of the
 clock generator's pre-driver (xpre1) as track_n rises at the sampling edge. The

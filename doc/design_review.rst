@@ -337,3 +337,10 @@ listed in ``runs.rst`` with their commands.
        power_fine, and the startup bench's fast-mode record gives startup,
        sfdr_fast and power_fast.
      - The CI's CPU time on a clean clone, in ``runs.rst``.
+   * - DR39
+     - Removing vdd with the boosted node charged overstresses M4 and M2,
+       and clk high through the power-up ramp leaves CB uncharged for the
+       first held value.
+     - risk
+     - No design change; the datasheet states both.
+     - No bench.

@@ -32,7 +32,7 @@ comparator.
 | port | direction | function |
 |---|---|---|
 | vinp, vinn | analog in | 0.6 V common mode, 1.0 Vpp differential (0.35 to 0.85 V a side) |
-| outp, outn | analog out | top plates of the banks, valid in hold from 1 ns after clk falls |
+| outp, outn | analog out | top plates of the banks, valid in hold from 1 ns after clk falls; after power-up the first held value is not valid when clk is high through the supply ramp, because CB is charged only in hold (the benches count from the fifth held value in the function rows, and from the third or later elsewhere) |
 | clk | in | sampling clock, 50% duty, high tracks, the falling edge samples |
 | spd | in, static | 0 selects fine mode, 1 selects fast mode |
 | vdd, vss | supply | 1.08 to 1.32 V, vss is the substrate |
