@@ -86,12 +86,12 @@ def run_vgs(args):
 
 def run_psr(args):
     plot = record(args)
-    held = cycles(args, plot).held
+    found = cycles(args, plot)
+    held = found.held
     if args.tone_bin is None:
         figure("psr_db", spectrum.psr_db(held, args.fs, args.ripple, args.ripple_freq))
         # each side's own share, which the difference cancels only where the sides agree
-        for node, side in zip(args.outputs, clocked.held_each(plot, args.skip, args.points, args.outputs,
-                                                              args.clock, args.read)):
+        for node, side in zip(args.outputs, clocked.held_each(plot, found, args.outputs, args.read)):
             name = re.sub(r"\W", "_", node)
             figure(f"ripple_{name}_uv", 1e6 * spectrum.ripple_amplitude(side, args.fs, args.ripple_freq))
     else:

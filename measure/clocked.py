@@ -48,17 +48,12 @@ def edges(plot, skip, points, clock="clk"):
     return times, period
 
 
-def read_instants(plot, skip, points, clock="clk", read=HOLD):
+def sample(plot, skip, points, clock="clk", inputs=("vinp", "vinn"), outputs=("outp", "outn"), read=HOLD):
     if not 0 < read < 0.5:
         raise MeasureError(f"a held value is read in hold, between 0 and 0.5 of the period, not at {read}")
     times, period = edges(plot, skip, points, clock)
     if times[-1] + read * period > plot.scale[-1]:
         raise MeasureError("the record ends before the last held value")
-    return times, period
-
-
-def sample(plot, skip, points, clock="clk", inputs=("vinp", "vinn"), outputs=("outp", "outn"), read=HOLD):
-    times, period = read_instants(plot, skip, points, clock, read)
 
     def difference(pair, at):
         return np.interp(at, plot.scale, plot[pair[0]] - plot[pair[1]])
@@ -66,10 +61,9 @@ def sample(plot, skip, points, clock="clk", inputs=("vinp", "vinn"), outputs=("o
     return Cycles(times, period, difference(inputs, times), difference(outputs, times + read * period))
 
 
-def held_each(plot, skip, points, nodes, clock="clk", read=HOLD):
-    """Each node's own held values, read at the same instants as sample's."""
-    times, period = read_instants(plot, skip, points, clock, read)
-    return [np.interp(times + read * period, plot.scale, plot[node]) for node in nodes]
+def held_each(plot, cycles, nodes, read=HOLD):
+    """Each node's own held values, read at the instants of sample's cycles."""
+    return [np.interp(cycles.times + read * cycles.period, plot.scale, plot[node]) for node in nodes]
 
 
 def gate_source(plot, skip, points, gate, source, clock="clk"):
